@@ -1,0 +1,5 @@
+import sys
+
+from cowlregsizer.cli import main
+
+sys.exit(main())
