@@ -1,0 +1,35 @@
+# cowlregsizer
+
+cowlregsizer sizes circuits on SKY130 from their design equations and gm/ID tables, and writes their netlists, testbenches and grid-based layouts (laygo2 on the project's own sky130 technology). Its first block is a self-referenced 1.2 V pre-regulator for duty-cycled sensor tiles. The first cell built is the pre-regulator's error amplifier, `prereg_ea`.
+
+## Set-up
+
+    make
+    make test
+
+`make` creates a virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then writes every netlist, testbench and layout under `build/`. `make test` runs the pytest suite. `.ci/run` does both on a clean clone, runs the sign-off and prints the pending list.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with venv, gcc | the package and its pinned dependencies (gdspy builds from source) |
+| sky130A under `PDK_ROOT` | device models and rule decks |
+| `signoff` | the sign-off: the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the testbenches on extracted netlists over corners |
+| ngspice, Magic, netgen, KLayout | run by `signoff` |
+
+A cell or block is signed off only where `signoff run signoff/prereg.toml` prints SIGNOFF PASS on its last line. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is not a sign-off.
+
+## Flow
+
+| Command | Writes |
+|---|---|
+| `python -m cowlregsizer netlist` | `build/netlist/prereg_ea.spice` (the LVS reference), `build/benches/ea.sp` |
+| `python -m cowlregsizer layout` | `build/gds/prereg_ea.gds` |
+| `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
+
+The sizes of `prereg_ea` are the defaults in `cowlregsizer/sizing/prereg_ea.yaml`, derived in `doc/prereg_ea.rst`. The sky130 technology for laygo2 (grids, template sizes, layers and rules) is `cowlregsizer/layout/tech.yaml`.
+
+## Sign-off files
+
+`signoff/prereg.limits.toml` is a copy of the locked specification and is never edited here. `signoff/pending` lists every row, cell and planted fault not yet met or built, with its reason. Planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project.
