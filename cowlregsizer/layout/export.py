@@ -20,14 +20,14 @@ def write_gds(design, templates, path):
         layout.delete_cell(layout.cell(design.name).cell_index())
     top = layout.create_cell(design.name)
 
-    for element in design.values():
+    for element in design.elements.values():
         if isinstance(element, Instance):
             cell = layout.cell(element.cellname)
             if cell is None:
                 raise ValueError(f"{design.name}: instance {element.name} of {element.cellname}, which was never drawn")
             x, y = (int(value) for value in element.xy)
             rotation = TRANSFORMS[element.transform]
-            top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(rotation, False, x, y)))
+            top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, y) * rotation))
         elif isinstance(element, Rect):
             (x0, y0), (x1, y1) = element.xy.min(axis=0), element.xy.max(axis=0)
             box = kdb.Box(int(x0 - element.hextension), int(y0 - element.vextension),
