@@ -195,7 +195,7 @@ class Floor:
 
 def finger_order(instance):
     """Gate and diffusion nets of a placed row, left to right, read from the instance's pins."""
-    pins = sorted(instance.pins.values(), key=lambda pin: (pin.xy[0][0] + pin.xy[1][0]) / 2)
-    gates = [pin.netname for pin in pins if "_gate_" in pin.name]
-    terminals = [pin.netname for pin in pins if "_terminal_" in pin.name]
+    pins = sorted(instance.pins.items(), key=lambda item: (item[1].xy[0][0] + item[1].xy[1][0]) / 2)
+    gates = [pin.netname for name, pin in pins if "_gate_" in name]
+    terminals = [pin.netname for name, pin in pins if "_terminal_" in name]
     return gates, terminals

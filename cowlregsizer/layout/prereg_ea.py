@@ -35,7 +35,7 @@ def fingers(unit_order, source, drains, gate_nets):
     return gates, terminals
 
 
-def build(sizes, path, technology=None):
+def place(sizes, technology=None):
     technology = technology or technology_module.load()
     devices = sizes.devices
     pair, mirror, tail = devices["M1"], devices["M3"], devices["MT"]
@@ -117,5 +117,9 @@ def build(sizes, path, technology=None):
         floor.port(net, span[0], span[-1], track)
     floor.rail_port("VSS", bottom)
     floor.rail_port("VDD", top)
+    return floor
 
-    return export.write_gds(floor.design, templates, Path(path))
+
+def build(sizes, path, technology=None):
+    floor = place(sizes, technology)
+    return export.write_gds(floor.design, floor.templates, Path(path))
