@@ -194,8 +194,13 @@ class Floor:
 
 
 def finger_order(instance):
-    """Gate and diffusion nets of a placed row, left to right, read from the instance's pins."""
+    """Gates as (kind, net) and diffusion nets of a placed row, left to right, read from the instance's pins."""
     pins = sorted(instance.pins.items(), key=lambda item: (item[1].xy[0][0] + item[1].xy[1][0]) / 2)
-    gates = [pin.netname for name, pin in pins if "_gate_" in name]
-    terminals = [pin.netname for name, pin in pins if "_terminal_" in name]
+    gates, terminals = [], []
+    for name, pin in pins:
+        kind = name.split("_")[-2]
+        if kind in ("gate", "dummy"):
+            gates.append((kind, pin.netname))
+        else:
+            terminals.append(pin.netname)
     return gates, terminals

@@ -163,7 +163,7 @@ def draw_mos_row(layout, tech, name, device, finger_width, length, gates, termin
     diff_nets = [rail] + terminals + [rail]
     diff_kinds = ["rail"] + ["terminal"] * len(terminals) + ["rail"]
     gate_nets = [rail] + gates + [rail]
-    gate_kinds = ["rail"] + ["gate"] * len(gates) + ["rail"]
+    gate_kinds = ["dummy"] + ["gate"] * len(gates) + ["dummy"]
     width = (diff_columns[-1] + 2) * grid.column_pitch
 
     # diffusion tracks
@@ -238,7 +238,7 @@ def draw_mos_row(layout, tech, name, device, finger_width, length, gates, termin
         canvas.box("licon", x - licon_half, head_y - licon_half, x + licon_half, head_y + licon_half)
         canvas.box("li1", x - licon_half, head_y - licon_half - li_end, x + licon_half, head_y + licon_half + li_end)
         canvas.box("mcon", x - licon_half, head_y - licon_half, x + licon_half, head_y + licon_half)
-        rect = (x - stub_half, stub_y0 if kind == "rail" else gate_ys[0] - grid.reach, x + stub_half, stub_top)
+        rect = (x - stub_half, stub_y0 if kind == "dummy" else gate_ys[0] - grid.reach, x + stub_half, stub_top)
         canvas.box("met1", *rect)
         pins.append(Pin(net, "met1", rect, column, kind))
 
@@ -255,8 +255,8 @@ def draw_mos_row(layout, tech, name, device, finger_width, length, gates, termin
                    max(x_outer, x_dummy) + licon_half, head_y + licon_half)
 
     pins.sort(key=lambda pin: pin.column)
-    tracks = [Track(y, ("terminal", "rail")) for y in diff_ys]
-    tracks += [Track(y, ("terminal", "gate", "rail")) for y in gate_ys]
+    tracks = [Track(y, ("terminal", "dummy", "rail")) for y in diff_ys]
+    tracks += [Track(y, ("terminal", "gate", "dummy", "rail")) for y in gate_ys]
     return Row(canvas.cell, width, height, pins, [grid.x(pin.column) for pin in pins], tracks)
 
 

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan of the pre-regulator was checked by hand calculation against the specification before design work
+began. Each case below gives the failing condition, its severity, the change made to the design or the reason
+for none, and the test or run that covers it. A case whose part is not built yet says so, and its row stays in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 36 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - DR1
+     - With the loop opened at VSNS, VOUT still reaches the EA through its own rail and through Vref, so the EA
+       gain reads near 3 and the dominant pole moves, which would fail the factor-of-2 gate.
+     - Blocks the comparison at every corner
+     - The loop bench prints only phase margin, crossover and gain margin. EA gain and poles are read in decks
+       that feed the EA and the core from an ideal 1.2 V source.
+     - Not covered yet, because the comparison is not built (pending row cowlregsizer:compare). The ea bench
+       already feeds prereg_ea from its own 1.2 V source.
+   * - DR2
+     - At ff and fs, 85 C and 0.1 mA the pass device sits at VGS near -0.10 V and VSB up to 1.26 V, outside a
+       table that starts at VGS of 0.
+     - Blocks sizing
+     - Native tables start at VGS of -0.6 V and reach VSB of 1.35 V.
+     - Not covered yet (pending row cowlregsizer:tables).
+   * - DR3
+     - D0 carries the PTAT Iref, so its drop falls by about 0.63 mV/K. At Vref of 0.70 V the trimmed error
+       reaches 62 mV at 85 C.
+     - Blocks vout_high
+     - D0 and R2 are chosen together from the tables at Iref(T), with the zero-slope point 80 mV inside the EA
+       input range at ss and -40 C.
+     - Not covered yet (pending rows cowlregsizer:equations and prereg:spec:vout_high).
+   * - DR4
+     - M7 at W/L 40/1 needs 0.97 V at ss and -40 C, which leaves 70 mV under the top of the EA output window
+       against a 100 mV rule.
+     - Degrades margin
+     - M7 is W/L 40/0.5 or at a lower current density, and its window margin is held at 100 mV.
+     - Not covered yet, because the sizer's window check is not built (pending row cowlregsizer:sizing).
+   * - DR5
+     - A transmission-gate trim tree between the tap and M1 adds a pole at 3 to 7 MHz, and the phase margin
+       falls to 42 degrees.
+     - Blocks phase_margin
+     - M1 takes a fixed tap. The trim shorts segments at the foot of R1 with LVT NMOS switches. The loop model
+       keeps the tap pole and the gate capacitance of MN.
+     - Not covered yet (pending row prereg:spec:phase_margin).
+   * - DR6
+     - While the core is off, a floating EA output lets Cc park VOUT at 0.3 to 0.6 V, below what the core needs
+       to start.
+     - Blocks startup_time and duty_cycle
+     - Replaced by the start-up sequence of R2-1 and R2-2.
+     - Not covered yet (pending rows prereg:spec:startup_time and prereg:spec:duty_cycle).
+   * - DR7
+     - With the start-up device removed, VOUT parks near 0.8 V and a settling time taken against the run's own
+       final value passes.
+     - A planted fault passes
+     - startup_time is measured against the corner's trimmed VOUT, a run that never enters the band prints a
+       time past the limit, and every transient bench checks the core current.
+     - Not covered yet (pending row cowlregsizer:fault:startup_removed).
+   * - DR8
+     - With EN low and the divider connected, 0.15 to 0.9 uA flows from VIN.
+     - Blocks disabled_leakage
+     - An EN switch opens the foot of the divider.
+     - Not covered yet (pending row stretch:disabled_leakage).
+   * - DR9
+     - At ss, 85 C, low resistance and VIN 3.6 V the quiescent current is about 26.5 uA, not 25 uA.
+     - Degrades margin
+     - The sizer holds the quiescent current at 27 uA or less at that corner.
+     - Not covered yet (pending row prereg:spec:quiescent_current).
+   * - DR10
+     - A load step in 100 ns dips VOUT to 0.87 to 0.95 V and peaks at 1.45 to 1.53 V, and a 5 V cascode in the
+       domain crossing loses its bias.
+     - Degrades margin
+     - Stretch rows step_peak and step_dip. The domain-crossing cascode is native.
+     - Not covered yet (pending rows stretch:step_peak and stretch:step_dip).
+
+Measured on the amplifier
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 40
+
+   * - ID
+     - Case
+     - Change
+     - Covered by
+   * - M1
+     - A five-transistor LVT amplifier at 1 uA a side measured 32.6 dB at L of 1 um and 40 dB at 4 um, so 50 dB
+       is out of reach without a cascode.
+     - The loop budget uses an EA gain of 75. The EA cell's gain row is 34 dB, and prereg_ea uses L of 4 um in
+       the pair.
+     - The ea bench's ea_gain row at all nine corners on the extracted layout, 41.06 to 41.86 dB.
+   * - M2
+     - A W2/L2 mirror gave an input offset of 3.2 mV sigma, dominated by the mirror.
+     - The mirror of prereg_ea is W4/L8, 32 um2 a device.
+     - The ea bench's ea_offset row, 20 mismatch samples at tt on the extracted layout, mean -1.45 mV and
+       3 sigma 2.09 mV.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 36 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - R2-1
+     - Releasing an EA output held at VSS lets Cc carry the gate of MN up by M7's gate-source voltage, about
+       0.8 V, so VOUT can reach 1.8 V.
+     - Threatens startup_peak
+     - While held, M7 is cut off by a series switch, the EA output sits at a replica of M7's gate-source
+       voltage, and R3 and M6 join only at the release.
+     - Not covered yet, because the start-up sequence and the startup bench are not built (pending row
+       prereg:spec:startup_peak).
+   * - R2-2
+     - A permitted load step at ss and -40 C dips VOUT below what the core needs, a hold with no memory
+       re-engages, and VOUT collapses.
+     - The logic on VOUT loses its state
+     - After the first release the hold returns only after the core current has stayed under a quarter of its
+       value for 5 us, or at once when EN falls.
+     - Not covered yet (pending row prereg:spec:hold_through_steps).
+   * - R3-1
+     - A short EN-low interval leaves the gate of MN at VSS while the core runs on, so the release finds Cc far
+       from its regulation voltage.
+     - Threatens duty_cycle
+     - The release also waits for the gate of MN to come up to VOUT.
+     - Not covered yet (pending row prereg:spec:duty_cycle).
+   * - R3-2
+     - The injection into M11 raises every NMOS copy of the core current, so a detector on that side can read a
+       dead core as running.
+     - Threatens duty_cycle and startup_time
+     - The sequence reads a copy of M8's current, the PMOS side, which the injection cannot raise.
+     - Not covered yet (pending row cowlregsizer:equations).
