@@ -3,13 +3,22 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all tables netlist layout signoff test clean help
 
-all: netlist layout
+all: tables netlist layout  ## everything that exists so far
+
+help:  ## this list
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+tables: $(BUILD)/tables/.built  ## gm/ID tables of every device type at every corner
+
+$(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowlregsizer/tables/sweep.py cowlregsizer/netlist/templates/tables.sp.j2
+	$(PYTHON) -m cowlregsizer --build $(BUILD) tables --plot
 	touch $@
 
 netlist: $(VENV)/.installed  ## cell netlists and benches
@@ -21,7 +30,7 @@ layout: $(VENV)/.installed  ## cell layouts as GDS
 signoff: all  ## the whole sign-off run
 	signoff run signoff/prereg.toml
 
-test: $(VENV)/.installed  ## pytest
+test: $(VENV)/.installed tables  ## pytest, on the tables just built
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -19,6 +19,28 @@ def layout(arguments):
     print(f"wrote {path}")
 
 
+def tables(arguments):
+    import os
+
+    from cowlregsizer.tables import lookup, report, sweep
+    workers = arguments.workers or min(5, os.cpu_count() or 1)
+    result = sweep.build(arguments.build, workers)
+    for path in result["files"]:
+        print(f"wrote {path}")
+    result["cpus"] = os.cpu_count()
+    result["ngspice_version"] = sweep.ngspice_version()
+    result["device_points"] = {path.stem: lookup.load(path).values["id"].size for path in result["files"]}
+    command = "cowlregsizer tables" + (f" --report {arguments.report}" if arguments.report else "")
+    for path in [Path(arguments.build) / "tables" / "report.md"] + ([Path(arguments.report)] if arguments.report else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report.markdown(result, command))
+        print(f"wrote {path}")
+    if arguments.plot:
+        from cowlregsizer.tables.plot import plot_device
+        for path in result["files"]:
+            print(f"wrote {plot_device(lookup.load(path), Path(arguments.build) / 'tables' / 'plots')}")
+
+
 def main(argv=None):
     from cowlregsizer.sizing.prereg_ea import DEFAULTS
     parser = argparse.ArgumentParser(prog="cowlregsizer")
@@ -27,6 +49,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=netlist)
     commands.add_parser("layout", help="generate the cell layouts").set_defaults(run=layout)
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables at every corner")
+    sweep.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    sweep.add_argument("--plot", action="store_true", help="also write PNG plots at tt")
+    sweep.add_argument("--report", help="also write the build report here")
+    sweep.set_defaults(run=tables)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

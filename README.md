@@ -7,7 +7,7 @@ cowlregsizer sizes circuits on SKY130 from their design equations and gm/ID tabl
     make
     make test
 
-`make` creates a virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then writes every netlist, testbench and layout under `build/`. `make test` runs the pytest suite. `.ci/run` does both on a clean clone, runs the sign-off and prints the pending list.
+`make` creates a virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then writes the gm/ID tables and every netlist, testbench and layout under `build/`. `make help` lists the targets. `make test` runs the pytest suite, which reads the tables that `make` built. `.ci/run` does both on a clean clone, runs the sign-off and prints the pending list.
 
 ## Tools the project needs
 
@@ -24,9 +24,12 @@ A cell or block is signed off only where `signoff run signoff/prereg.toml` print
 
 | Command | Writes |
 |---|---|
+| `python -m cowlregsizer tables [--plot]` | `build/tables/DEVICE.npz` for the six device types, at five corners and three temperatures, and `build/tables/report.md` |
 | `python -m cowlregsizer netlist` | `build/netlist/prereg_ea.spice` (the LVS reference), `build/benches/ea.sp` |
 | `python -m cowlregsizer layout` | `build/gds/prereg_ea.gds` |
 | `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
+
+The tables are read through `cowlregsizer.tables.lookup`: a stored quantity (id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, vdsat, per um of width) or a ratio (GM_ID, ID_W, GM_GDS, FT) at a corner, temperature, L, VSB and VDS, and at a VGS or a gm/ID. A point outside a table's axes is an error, never an extrapolation. `doc/reports/tables.md` gives the points and run times of the last committed build.
 
 The sizes of `prereg_ea` are the defaults in `cowlregsizer/sizing/prereg_ea.yaml`, derived in `doc/prereg_ea.rst`. The sky130 technology for laygo2 (grids, template sizes, layers and rules) is `cowlregsizer/layout/tech.yaml`.
 
