@@ -23,11 +23,11 @@ def tables(arguments):
     import os
 
     from cowlregsizer.tables import lookup, report, sweep
-    workers = arguments.workers or min(5, os.cpu_count() or 1)
+    workers = arguments.workers or min(5, len(os.sched_getaffinity(0)))
     result = sweep.build(arguments.build, workers)
     for path in result["files"]:
         print(f"wrote {path}")
-    result["cpus"] = os.cpu_count()
+    result["cpus"] = len(os.sched_getaffinity(0))
     result["ngspice_version"] = sweep.ngspice_version()
     result["device_points"] = {path.stem: lookup.load(path).values["id"].size for path in result["files"]}
     command = "cowlregsizer tables" + (f" --report {arguments.report}" if arguments.report else "")
