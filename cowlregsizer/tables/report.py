@@ -5,7 +5,7 @@ def markdown(result, command):
     lines = [
         "# gm/ID tables: build report",
         "",
-        f"Written by `{command}` on {result["cpus"]} cores ({platform.machine()}), "
+        f"Written by `{command}` on {result['cpus']} cores ({platform.machine()}), "
         f"ngspice {result['ngspice_version']}.",
         "",
         f"Each corner is one ngspice deck of {result['instances']} instances, one for each device type and "
