@@ -98,12 +98,13 @@ Measured on the amplifier
        is out of reach without a cascode.
      - The loop budget uses an EA gain of 75. The EA cell's gain row is 34 dB, and prereg_ea uses L of 4 um in
        the pair.
-     - The ea bench's ea_gain row at all nine corners on the extracted layout, 41.06 to 41.86 dB.
+     - The ea bench's ea_gain row at all nine corners on the extracted layout, 39.27 to 40.27 dB.
    * - M2
      - A W2/L2 mirror gave an input offset of 3.2 mV sigma, dominated by the mirror.
-     - The mirror of prereg_ea is W4/L8, 32 um2 a device.
-     - The ea bench's ea_offset row, 20 mismatch samples at tt on the extracted layout, mean -1.45 mV and
-       3 sigma 2.09 mV.
+     - The mirror of prereg_ea is W32/L4, 128 um2 a device, wide enough to keep the input range open at sf
+       and -40 C with VOUT at 1.14 V.
+     - The ea bench's ea_offset row, 20 mismatch samples at tt on the extracted layout, mean 1.12 mV and
+       3 sigma 3.39 mV.
 
 Second review
 -------------

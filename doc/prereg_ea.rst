@@ -25,27 +25,38 @@ Sizes
 The sizes are hand-derived defaults in ``cowlregsizer/sizing/prereg_ea.yaml``, for a 2 uA tail at a 0.65 V
 common mode. The sizer takes them over once it exists.
 
-====== ============== ============ ========== ======= ======================================
+====== ============== ============ ========== ======= ==========================================
 Device Type           W/L (um)     Fingers    Current Reason
-====== ============== ============ ========== ======= ======================================
+====== ============== ============ ========== ======= ==========================================
 M1, M2 nfet_01v8_lvt  16 / 4       4 of 4 um  1 uA    weak inversion for gm/ID near 22 /V
-M3, M4 pfet_01v8_lvt  4 / 8        4 of 1 um  1 uA    strong inversion and 32 um2 for offset
+M3, M4 pfet_01v8_lvt  32 / 4       8 of 4 um  1 uA    input range at ss and sf, -40 C, and offset
 MT     nfet_01v8_lvt  8 / 4        2 of 4 um  2 uA    same finger as the pair, for the layout
-====== ============== ============ ========== ======= ======================================
+====== ============== ============ ========== ======= ==========================================
 
-The gain is gm1 (ro2 || ro4). A long input device raises ro2, but a five-transistor LVT stage measured
-32.6 dB at L of 1 um and 37.5 dB at 2 um, so L of 4 um is used to clear the 34 dB row with margin at every
-corner. At tt and 27 C the operating point of the testbench gives gm1 = 21.4 uS, gds2 = 156 nS and
-gds4 = 17.6 nS, so the hand gain is 21.4 / 0.174 = 124 (41.9 dB) against 41.7 dB from the AC run.
+The gain is gm1 (ro2 || ro4). A five-transistor LVT stage measured 32.6 dB at L of 1 um and 37.5 dB at 2 um,
+so the pair and the mirror use L of 4 um to clear the 34 dB row at every corner. At tt and 27 C the operating
+point of the testbench gives gm1 = 21.3 uS, gds2 = 156 nS and gds4 = 57.9 nS, so the hand gain is
+21.3 / 0.214 = 99.6 (39.96 dB) against 39.94 dB from the AC run.
 
-The input offset is dominated by the mirror. Its contribution is the threshold mismatch of M3 and M4 scaled by
-gm4 / gm1. A W2/L2 mirror gave 3 sigma of about 9.6 mV at the input. The W4/L8 mirror has eight times the area,
-so its threshold mismatch falls by about 2.8. Its gm/ID of 6.6 /V against the pair's 22 /V reduces the
-referred term by another factor of three.
+The mirror sets the top of the input common-mode range. M1 stays saturated while the common mode is below
+VDD - VSG3 + VGS1 - 0.1 V, and the tail device stays saturated above VGS1 + 0.1 V. At sf and -40 C, with VOUT
+at its 1.14 V floor, the tables give VGS1 = 0.46 V and the window below.
+
+=========== ============= ==========================
+Mirror W/L  VSG3 (sf -40) Input window (sf -40, 1.14 V)
+=========== ============= ==========================
+4 / 8       0.97 V        0.56 to 0.54 V (none)
+16 / 4      0.77 V        0.56 to 0.73 V
+32 / 4      0.73 V        0.56 to 0.77 V
+=========== ============= ==========================
+
+A first W4/L8 mirror passed both rows of the cell at 1.2 V but left no input range at that corner, so the
+mirror was widened. The input offset is dominated by the mirror. Its share is the threshold mismatch of M3 and
+M4 scaled by gm4 / gm1. The W32/L4 mirror has 128 um2 a device, 32 times the W2/L2 mirror that gave 3 sigma of
+about 9.6 mV, which outweighs its higher gm/ID of 15 /V.
 
 The tail sits at 0.18 V at tt with a 0.65 V common mode, and MT needs about 0.1 V to stay saturated in weak
-inversion. The reference in the block lies between 0.63 and 0.75 V, so the common mode never falls far below
-the bench's value.
+inversion.
 
 Layout
 ------
@@ -58,7 +69,7 @@ Row          Finger order, left to right                                      Ra
 ptap         substrate taps                                                   VSS
 tail         dummy, MT, MT, dummy                                             VSS
 pair         dummy, M1, M1, M2, M2, M2, M2, M1, M1, dummy (common centroid)   tail
-mirror       dummy, M3, M3, M4, M4, M3, M3, M4, M4, dummy (interdigitated)    VDD
+mirror       dummy, then M3, M3, M4, M4 four times, then dummy (interdigitated) VDD
 ntap         n-well taps                                                      VDD
 ============ ================================================================ ==================
 
@@ -77,16 +88,14 @@ the follower's output minus its input over 20 mismatch samples at tt.
 ========== ======================= ================= ================
 Row        Limit                   Worst             Where
 ========== ======================= ================= ================
-ea_gain    at least 34 dB          41.06 dB          sf, -40 C
-ea_offset  3 sigma at most 6 mV    -3.53 to 0.64 mV  tt, mean -1.45 mV
+ea_gain    at least 34 dB          39.27 dB          sf, -40 C
+ea_offset  3 sigma at most 6 mV    -2.27 to 4.51 mV  tt, mean 1.12 mV
 ========== ======================= ================= ================
 
 ============ ======== ======== ======== ======== ======== ======== ======== ========
 tt           ss -40   ss 85    ff -40   ff 85    sf -40   sf 85    fs -40   fs 85
 ============ ======== ======== ======== ======== ======== ======== ======== ========
-41.74 dB     41.40    41.86    41.30    41.53    41.06    41.73    41.34    41.54
+39.94 dB     39.35    40.08    39.54    40.17    39.27    39.98    39.62    40.27
 ============ ======== ======== ======== ======== ======== ======== ======== ========
 
-The extracted cell is 1355 um2 with 99 fF of wiring capacitance. The mean offset of -1.45 mV is systematic: the
-mirror's diode side sits at 0.46 V while the output sits at the input, so M3 and M4 see different drain
-voltages.
+The extracted cell is 1588 um2 with 131 fF of wiring capacitance.

@@ -46,7 +46,9 @@ def test_pair_is_common_centroid_between_dummies(ea_floor, ea_sizes, tmp_path):
 
 def test_mirror_is_interdigitated(ea_floor, ea_sizes, tmp_path):
     order = device_order(ea_floor.rows["prereg_ea_mirror"], schematic_devices(ea_sizes, tmp_path))
-    assert order == ["dummy", "M3", "M3", "M4", "M4", "M3", "M3", "M4", "M4", "dummy"]
+    units = ea_sizes.devices["M3"].fingers // 2
+    assert units >= 2
+    assert order == ["dummy"] + ["M3", "M3", "M4", "M4"] * units + ["dummy"]
 
 
 def test_tail_row(ea_floor, ea_sizes, tmp_path):

@@ -21,7 +21,7 @@ def set_lengths(devices, length):
 def test_defaults_load():
     sizes = prereg_ea.load()
     assert sizes.devices["M1"].width == 16.0
-    assert sizes.devices["M3"].width == 4.0
+    assert sizes.devices["M3"].width == 32.0
 
 
 @pytest.mark.parametrize("length, fails", [(0.35, False), (0.34, True)])
