@@ -63,15 +63,15 @@ Layout
 
 The cell is five rows of the project's own sky130 templates on the 0.46 um laygo2 grid, stacked bottom to top.
 
-============ ================================================================ ==================
-Row          Finger order, left to right                                      Rail and dummies
-============ ================================================================ ==================
-ptap         substrate taps                                                   VSS
-tail         dummy, MT, MT, dummy                                             VSS
-pair         dummy, M1, M1, M2, M2, M2, M2, M1, M1, dummy (common centroid)   tail
-mirror       dummy, then M3, M3, M4, M4 four times, then dummy (interdigitated) VDD
-ntap         n-well taps                                                      VDD
-============ ================================================================ ==================
+============ ======================================================================== ============
+Row          Finger order, left to right                                              Rail
+============ ======================================================================== ============
+ptap         substrate taps                                                           VSS
+tail         dummy, MT, MT, dummy                                                     VSS
+pair         dummy, M1, M1, M2, M2, M2, M2, M1, M1, dummy (common centroid)           tail
+mirror       dummy, then M3, M3, M4, M4 four times, then dummy (interdigitated)       VDD
+ntap         n-well taps                                                              VDD
+============ ======================================================================== ============
 
 Fingers come in two-finger units that share a drain, so neighbouring units share a source. Every dummy has its
 gate, drain and source on the row's rail net, which LVS drops. The tail's drain column lies under the pair's
