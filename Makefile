@@ -3,7 +3,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
-.PHONY: all tables netlist layout signoff test clean help
+.PHONY: all tables netlist layout signoff compare test clean help
 
 all: tables netlist layout  ## everything that exists so far
 
@@ -21,7 +21,7 @@ $(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowl
 	$(PYTHON) -m cowlregsizer --build $(BUILD) tables --plot
 	touch $@
 
-netlist: $(VENV)/.installed  ## cell netlists and benches
+netlist: $(VENV)/.installed tables  ## cell netlists and benches
 	$(PYTHON) -m cowlregsizer --build $(BUILD) netlist
 
 layout: $(VENV)/.installed  ## cell layouts as GDS
@@ -29,6 +29,9 @@ layout: $(VENV)/.installed  ## cell layouts as GDS
 
 signoff: all  ## the whole sign-off run
 	signoff run signoff/prereg.toml
+
+compare: $(VENV)/.installed tables  ## predictions beside ngspice at every corner
+	$(PYTHON) -m cowlregsizer --build $(BUILD) compare --core
 
 test: $(VENV)/.installed tables  ## pytest, on the tables just built
 	$(PYTHON) -m pytest -q

@@ -6,10 +6,16 @@ from cowlregsizer import InputError
 
 
 def netlist(arguments):
-    from cowlregsizer.netlist import write_prereg_ea
-    from cowlregsizer.sizing import prereg_ea
+    from cowlregsizer.netlist import write_prereg_core, write_prereg_ea
+    from cowlregsizer.sizing import prereg_core, prereg_ea
+    from cowlregsizer.tables import lookup
     for path in write_prereg_ea(prereg_ea.load(arguments.sizes), arguments.build):
         print(f"wrote {path}")
+    tables = {device: lookup.load_device(device, Path(arguments.build) / "tables")
+              for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    core = prereg_core.load()
+    prereg_core.size(core, tables)
+    print(f"wrote {write_prereg_core(core, arguments.build)}")
 
 
 def layout(arguments):
@@ -41,6 +47,32 @@ def tables(arguments):
             print(f"wrote {plot_device(lookup.load(path), Path(arguments.build) / 'tables' / 'plots')}")
 
 
+def compare(arguments):
+    import os
+
+    from cowlregsizer import compare as comparison
+    if not arguments.core:
+        raise InputError("compare: only --core is built so far")
+    workers = arguments.workers or min(5, len(os.sched_getaffinity(0)))
+    core, rows = comparison.core_rows(arguments.build, workers)
+    text = comparison.markdown(core, rows)
+    path = Path(arguments.build) / "reports" / "compare_core.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+    print(f"wrote {path}")
+    failures = comparison.ratio_failures(rows)
+    starts = [row for row in rows if row["figure"] == "ib" and (row["rises"] != 1 or row["run"] < 1.0)]
+    for row in failures:
+        print(f"compare: FAIL {row['figure']} at {row['corner']}, {row['temperature']:g} C: predicted "
+              f"{row['predicted']:.4g}, ngspice {row['simulated']:.4g}, ratio {row['ratio']:.3f}", file=sys.stderr)
+    for row in starts:
+        print(f"compare: FAIL start-up at {row['corner']}, {row['temperature']:g} C: run rose {row['rises']} times "
+              f"and ended at {row['run']:.2f} V", file=sys.stderr)
+    if failures or starts:
+        raise SystemExit(1)
+
+
 def main(argv=None):
     from cowlregsizer.sizing.prereg_ea import DEFAULTS
     parser = argparse.ArgumentParser(prog="cowlregsizer")
@@ -54,6 +86,10 @@ def main(argv=None):
     sweep.add_argument("--plot", action="store_true", help="also write PNG plots at tt")
     sweep.add_argument("--report", help="also write the build report here")
     sweep.set_defaults(run=tables)
+    judge = commands.add_parser("compare", help="predictions beside ngspice at every corner")
+    judge.add_argument("--core", action="store_true", help="Ib and Vref of prereg_core")
+    judge.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    judge.set_defaults(run=compare)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -25,3 +25,10 @@ def write_prereg_ea(sizes, build):
     cell = render("prereg_ea.spice.j2", build / "netlist" / "prereg_ea.spice", devices=sizes.devices)
     bench = render("ea.sp.j2", build / "benches" / "ea.sp", sizes=sizes, tail=sizes.devices["MT"])
     return cell, bench
+
+
+def write_prereg_core(core, build):
+    build = Path(build)
+    return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", devices=core.devices,
+                  resistors=core.resistors, capacitors=core.capacitors, d0=core.d0,
+                  r2_width=core.reference["r2_width"], r2_length=core.r2_length)

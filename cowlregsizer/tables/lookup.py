@@ -18,6 +18,7 @@ RATIOS = {
     "GM_GDS": lambda values: values["gm"] / values["gds"],
     "FT": lambda values: values["gm"] / (2 * np.pi * values["cgg"]),
 }
+NEEDED = {"GM_ID": ("gm", "id"), "ID_W": ("id",), "GM_GDS": ("gm", "gds"), "FT": ("gm", "cgg")}
 FIELDS = ("axis_order", "corner", "temperature", "length", "vsb", "vds", "vgs", "device", "finger_width",
           "ngspice_version", "models_sha256") + STORED
 
@@ -66,9 +67,10 @@ class Table:
         self.ngspice_version = str(data["ngspice_version"])
         self.models_sha256 = str(data["models_sha256"])
         self.values = {name: np.asarray(data[name], dtype=float) for name in STORED}
+        self.logarithms = {name: np.log(np.maximum(self.values[name], 1e-30)) for name in LOGARITHMIC}
 
-    def _slice(self, corner, temperature, length, vsb, vds):
-        """Every stored quantity against VGS, interpolated at one corner, temperature, L, VSB and VDS."""
+    def _slice(self, corner, temperature, length, vsb, vds, names=STORED):
+        """Stored quantities against VGS, interpolated at one corner, temperature, L, VSB and VDS."""
         if corner not in self.corners:
             raise InputError(f"{self.device}: corner {corner} is not one of {', '.join(self.corners)}")
         corner_index = self.corners.index(corner)
@@ -76,11 +78,9 @@ class Table:
                    for name, value in (("temperature", temperature), ("length", length), ("vsb", vsb),
                                        ("vds", vds))]
         result = {}
-        for name, values in self.values.items():
-            block = values[corner_index]
+        for name in names:
             logarithmic = name in LOGARITHMIC
-            if logarithmic:
-                block = np.log(np.maximum(block, 1e-30))
+            block = (self.logarithms if logarithmic else self.values)[name][corner_index]
             for axis_weights in weights:
                 block = sum(block[index] * weight for index, weight in axis_weights)
             result[name] = np.exp(block) if logarithmic else block
@@ -92,13 +92,14 @@ class Table:
             raise InputError(f"{self.device}: give exactly one of vgs and gm_id")
         if gm_id is not None:
             vgs = self.vgs_for(gm_id, corner, temperature, length, vsb, vds)
-        values = self._slice(corner, temperature, length, vsb, vds)
         if quantity in RATIOS:
-            curve = RATIOS[quantity](values)
+            names = NEEDED[quantity]
         elif quantity in STORED:
-            curve = values[quantity]
+            names = (quantity,)
         else:
             raise InputError(f"{self.device}: no quantity {quantity} (one of {', '.join(STORED + tuple(RATIOS))})")
+        values = self._slice(corner, temperature, length, vsb, vds, names)
+        curve = RATIOS[quantity](values) if quantity in RATIOS else values[quantity]
         index, fraction = _bracket(self.axes["vgs"], vgs, "vgs", self.device)
         upper = min(index + 1, len(curve) - 1)
         if quantity in LOGARITHMIC or quantity == "ID_W":
@@ -107,7 +108,7 @@ class Table:
 
     def vgs_for(self, gm_id, corner, temperature, length, vsb, vds):
         """VGS at which gm/ID takes a given value, on the falling side of the gm/ID curve."""
-        values = self._slice(corner, temperature, length, vsb, vds)
+        values = self._slice(corner, temperature, length, vsb, vds, ("gm", "id"))
         ratio = values["gm"] / values["id"]
         peak = int(np.argmax(ratio))
         falling = ratio[peak:]

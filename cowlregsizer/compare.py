@@ -1,0 +1,131 @@
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cowlregsizer import InputError
+from cowlregsizer.netlist import render, write_prereg_core
+from cowlregsizer.sizing import prereg_core
+from cowlregsizer.tables import lookup, sweep
+
+LOW, HIGH = 0.5, 2.0
+AIM = 0.10
+CORE_VIN = 3.0
+START_STOP = 40e-6
+
+# a deck of three start-up transients is allowed this long before it counts as hung
+DECK_SECONDS = 600
+
+
+def ratio_failures(rows, low=LOW, high=HIGH):
+    """Rows whose predicted over simulated ratio lies outside [low, high]."""
+    return [row for row in rows if not low <= row["ratio"] <= high]
+
+
+def worst(rows):
+    """The row furthest from a ratio of 1, measured in either direction."""
+    if not rows:
+        raise InputError("compare: no rows to judge")
+    return max(rows, key=lambda row: abs(math.log(row["ratio"])))
+
+
+def parse_figures(text, names, source):
+    """Values printed as 'name = number'; a missing or unreadable one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise InputError(f"{source}: {match.group(1)} = {match.group(2)} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{source}: no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise InputError(f"{source}: {', '.join(bad)} is not finite")
+    return found
+
+
+def run_deck(deck):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                                timeout=DECK_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise InputError(f"{deck}: ngspice did not finish") from None
+    output = result.stdout + result.stderr
+    (deck.parent / f"{deck.stem}.log").write_text(output)
+    if result.returncode != 0:
+        raise InputError(f"{deck}: ngspice failed (exit {result.returncode})")
+    return output
+
+
+def core_rows(build, workers, report=print):
+    """Ib and Vref predicted beside ngspice, with the core started from zero on an ideal rail."""
+    build = Path(build)
+    tables = {device: lookup.load_device(device, build / "tables") for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    core = prereg_core.load()
+    prereg_core.size(core, tables)
+    netlist = write_prereg_core(core, build).resolve()
+
+    folder = build / "compare" / "core"
+    decks = []
+    for corner in prereg_core.CORNERS:
+        run = folder / corner
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text(sweep.SPICEINIT)
+        decks.append(render("core_start.sp.j2", run / "start.sp", corner=corner, supply=core.supply,
+                            library=sweep.library(), netlist=netlist, vin=CORE_VIN, enable_at=1e-6,
+                            temperatures=prereg_core.TEMPERATURES, stop=START_STOP))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outputs = list(pool.map(run_deck, decks))
+
+    rows = []
+    for corner, deck, output in zip(prereg_core.CORNERS, decks, outputs):
+        count = len(prereg_core.TEMPERATURES)
+        names = [f"{figure}_{index}" for index in range(count) for figure in ("ib", "vref", "run", "rises")]
+        figures = parse_figures(output, names, deck)
+        for index, temperature in enumerate(prereg_core.TEMPERATURES):
+            predicted = prereg_core.predict(core, tables, corner, temperature)
+            simulated = {"ib": abs(figures[f"ib_{index}"]), "vref": figures[f"vref_{index}"]}
+            for figure in ("ib", "vref"):
+                if simulated[figure] <= 0:
+                    raise InputError(f"{deck}: {figure} at {temperature:g} C is {simulated[figure]:g}")
+                rows.append({"figure": figure, "corner": corner, "temperature": temperature,
+                             "predicted": predicted[figure], "simulated": simulated[figure],
+                             "ratio": predicted[figure] / simulated[figure],
+                             "square_law": predicted["ib_square_law"] if figure == "ib" else None,
+                             "run": figures[f"run_{index}"], "rises": int(figures[f"rises_{index}"])})
+        report(f"compare: {corner} done")
+    return core, rows
+
+
+def markdown(core, rows):
+    lines = [
+        "# prereg_core: predictions beside ngspice",
+        "",
+        f"Written by `cowlregsizer compare --core`. The core starts from zero on an ideal {core.supply} V rail with "
+        f"VIN at {CORE_VIN} V, and ngspice's values are read {START_STOP * 1e6:.0f} us after EN rises. D0 is "
+        f"W{core.d0.width:g}/L{core.d0.length:g} and R2 is {core.r2_length:g} um of res_xhigh_po.",
+        "",
+        "| Corner | T (C) | Ib, square law (uA) | Ib, tables (uA) | Ib, ngspice (uA) | ratio | Vref, tables (V) "
+        "| Vref, ngspice (V) | ratio | run rises |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    paired = {}
+    for row in rows:
+        paired.setdefault((row["corner"], row["temperature"]), {})[row["figure"]] = row
+    for (corner, temperature), pair in paired.items():
+        ib, vref = pair["ib"], pair["vref"]
+        lines.append(f"| {corner} | {temperature:g} | {ib['square_law'] * 1e6:.3f} | {ib['predicted'] * 1e6:.3f} "
+                     f"| {ib['simulated'] * 1e6:.3f} | {ib['ratio']:.3f} | {vref['predicted']:.4f} "
+                     f"| {vref['simulated']:.4f} | {vref['ratio']:.4f} | {ib['rises']} |")
+    lines.append("")
+    for figure in ("ib", "vref"):
+        row = worst([row for row in rows if row["figure"] == figure])
+        lines.append(f"Worst {figure} ratio: {row['ratio']:.3f} at {row['corner']}, {row['temperature']:g} C "
+                     f"(aim within {AIM:.0%}, gate {LOW} to {HIGH}).")
+    lines.append("")
+    return "\n".join(lines)

@@ -1,0 +1,41 @@
+prereg_core at {{ corner }}: start-up from zero on an ideal {{ supply }} V rail
+.lib {{ library }} {{ corner }}
+.include {{ netlist }}
+.options reltol=1e-4
+
+VDD vdd 0 {{ supply }}
+VIN vin 0 {{ vin }}
+VEN en 0 PWL(0 0 {{ enable_at }} 0 {{ enable_at + 0.1e-6 }} {{ vin }})
+VIBUF vdd ibuf 0
+XDUT vdd vin en 0 vref vbn ibuf run prereg_core
+
+.control
+save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
+{% for temperature in temperatures %}
+option temp={{ temperature }}
+tran 20n {{ stop }} uic
+meas tran ib_{{ loop.index0 }} find @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at={{ stop }}
+meas tran vref_{{ loop.index0 }} find v(vref) at={{ stop }}
+meas tran run_{{ loop.index0 }} find v(run) at={{ stop }}
+let crossings = 0
+let previous = 0
+let level = {{ vin / 2 }}
+let index = 0
+while index < length(v(run))
+  if v(run)[index] > level
+    if previous = 0
+      let crossings = crossings + 1
+    end
+    let previous = 1
+  else
+    let previous = 0
+  end
+  let index = index + 1
+end
+echo rises_{{ loop.index0 }} = $&crossings
+destroy all
+{% endfor %}
+quit
+.endc
+
+.end
