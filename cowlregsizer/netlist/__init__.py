@@ -13,10 +13,15 @@ environment = jinja2.Environment(
 )
 
 
-def render(template, path, **values):
+def environment_for(folder):
+    """A Jinja2 environment like the package's, on another folder of templates."""
+    return environment.overlay(loader=jinja2.FileSystemLoader(folder))
+
+
+def render(template, path, templates=None, **values):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(environment.get_template(template).render(**values))
+    path.write_text((templates or environment).get_template(template).render(**values))
     return path
 
 
@@ -27,8 +32,8 @@ def write_prereg_ea(sizes, build):
     return cell, bench
 
 
-def write_prereg_core(core, build):
+def write_prereg_core(core, build, templates=None):
     build = Path(build)
-    return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", devices=core.devices,
+    return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", templates, devices=core.devices,
                   resistors=core.resistors, capacitors=core.capacitors, d0=core.d0,
                   r2_width=core.reference["r2_width"], r2_length=core.r2_length)
