@@ -62,13 +62,14 @@ def compare(arguments):
     print(text)
     print(f"wrote {path}")
     failures = comparison.ratio_failures(rows)
-    starts = [row for row in rows if row["figure"] == "ib" and (row["rises"] != 1 or row["run"] < 1.0)]
+    starts = [row for row in rows if row["figure"] == "ib"
+              and (row["rises"] != 1 or row["run"] < 1.0 or row["injection"] >= comparison.INJECTION_AFTER)]
     for row in failures:
         print(f"compare: FAIL {row['figure']} at {row['corner']}, {row['temperature']:g} C: predicted "
               f"{row['predicted']:.4g}, ngspice {row['simulated']:.4g}, ratio {row['ratio']:.3f}", file=sys.stderr)
     for row in starts:
         print(f"compare: FAIL start-up at {row['corner']}, {row['temperature']:g} C: run rose {row['rises']} times "
-              f"and ended at {row['run']:.2f} V", file=sys.stderr)
+              f"and ended at {row['run']:.2f} V with {row['injection'] * 1e9:.3g} nA injected", file=sys.stderr)
     if failures or starts:
         raise SystemExit(1)
 

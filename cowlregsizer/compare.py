@@ -10,9 +10,11 @@ from cowlregsizer.sizing import prereg_core
 from cowlregsizer.tables import lookup, sweep
 
 LOW, HIGH = 0.5, 2.0
+INJECTION_AFTER = 0.2e-6
 AIM = 0.10
 CORE_VIN = 3.0
 START_STOP = 40e-6
+ENABLE_AT = 5e-6
 
 # a deck of three start-up transients is allowed this long before it counts as hung
 DECK_SECONDS = 600
@@ -77,7 +79,7 @@ def core_rows(build, workers, report=print):
         run.mkdir(parents=True, exist_ok=True)
         (run / ".spiceinit").write_text(sweep.SPICEINIT)
         decks.append(render("core_start.sp.j2", run / "start.sp", corner=corner, supply=core.supply,
-                            library=sweep.library(), netlist=netlist, vin=CORE_VIN, enable_at=1e-6,
+                            library=sweep.library(), netlist=netlist, vin=CORE_VIN, enable_at=ENABLE_AT,
                             temperatures=prereg_core.TEMPERATURES, stop=START_STOP))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(run_deck, decks))
@@ -85,7 +87,7 @@ def core_rows(build, workers, report=print):
     rows = []
     for corner, deck, output in zip(prereg_core.CORNERS, decks, outputs):
         count = len(prereg_core.TEMPERATURES)
-        names = [f"{figure}_{index}" for index in range(count) for figure in ("ib", "vref", "run", "rises")]
+        names = [f"{figure}_{index}" for index in range(count) for figure in ("ib", "vref", "run", "rises", "injection")]
         figures = parse_figures(output, names, deck)
         for index, temperature in enumerate(prereg_core.TEMPERATURES):
             predicted = prereg_core.predict(core, tables, corner, temperature)
@@ -97,7 +99,8 @@ def core_rows(build, workers, report=print):
                              "predicted": predicted[figure], "simulated": simulated[figure],
                              "ratio": predicted[figure] / simulated[figure],
                              "square_law": predicted["ib_square_law"] if figure == "ib" else None,
-                             "run": figures[f"run_{index}"], "rises": int(figures[f"rises_{index}"])})
+                             "run": figures[f"run_{index}"], "rises": int(figures[f"rises_{index}"]),
+                             "injection": abs(figures[f"injection_{index}"])})
         report(f"compare: {corner} done")
     return core, rows
 
@@ -106,13 +109,14 @@ def markdown(core, rows):
     lines = [
         "# prereg_core: predictions beside ngspice",
         "",
-        f"Written by `cowlregsizer compare --core`. The core starts from zero on an ideal {core.supply} V rail with "
-        f"VIN at {CORE_VIN} V, and ngspice's values are read {START_STOP * 1e6:.0f} us after EN rises. D0 is "
+        f"Written by `cowlregsizer compare --core`. From every node at zero, an ideal rail rises to {core.supply} V "
+        f"over 2 us and EN rises at {ENABLE_AT * 1e6:g} us with VIN at {CORE_VIN} V. ngspice's values are read at "
+        f"{START_STOP * 1e6:.0f} us. D0 is "
         f"W{core.d0.width:g}/L{core.d0.length:g} and R2 is {core.r2_length:g} um of res_xhigh_po.",
         "",
         "| Corner | T (C) | Ib, square law (uA) | Ib, tables (uA) | Ib, ngspice (uA) | ratio | Vref, tables (V) "
-        "| Vref, ngspice (V) | ratio | run rises |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Vref, ngspice (V) | ratio | run rises | injection after (nA) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     paired = {}
     for row in rows:
@@ -121,7 +125,7 @@ def markdown(core, rows):
         ib, vref = pair["ib"], pair["vref"]
         lines.append(f"| {corner} | {temperature:g} | {ib['square_law'] * 1e6:.3f} | {ib['predicted'] * 1e6:.3f} "
                      f"| {ib['simulated'] * 1e6:.3f} | {ib['ratio']:.3f} | {vref['predicted']:.4f} "
-                     f"| {vref['simulated']:.4f} | {vref['ratio']:.4f} | {ib['rises']} |")
+                     f"| {vref['simulated']:.4f} | {vref['ratio']:.4f} | {ib['rises']} | {ib['injection'] * 1e9:.3g} |")
     lines.append("")
     for figure in ("ib", "vref"):
         row = worst([row for row in rows if row["figure"] == figure])

@@ -121,3 +121,22 @@ def miller_capacitance(beta1, gm1, follower_gain, poles, zeros_per_cc, target_ma
         else:
             low = middle
     return high
+
+
+def injection_current(vin, vgs11, rinj):
+    """Start-up current into M11 through RINJ while the core current is low: (VIN - VGS11) / RINJ"""
+    return (vin - vgs11) / rinj
+
+
+def detector_threshold(vin, vsg20, rth, share):
+    """Core current at which the detector switches: share of (VIN - VSG20) / RTH.
+
+    share is 1 while the core is below (two halves pull up) and 1/2 once it is above, so the detector sets at
+    the whole reference current and clears at half of it.
+    """
+    return share * (vin - vsg20) / rth
+
+
+def hold_delay(capacitance, vin, v_switch, leak):
+    """Time for the leak current to bring the hold node from VIN down to the inverter's switching point"""
+    return capacitance * (vin - v_switch) / leak

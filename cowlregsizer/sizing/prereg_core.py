@@ -62,7 +62,7 @@ def load(path=DEFAULTS):
         except (KeyError, TypeError, ValueError) as error:
             raise InputError(f"{path}: devices.{name}: bad or missing field {error}") from None
     for name in ("M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M18", "M20", "M23", "M24",
-                 "MB"):
+                 "M25", "MB"):
         if name not in devices:
             raise InputError(f"{path}: devices.{name}: missing")
     if devices["M10"].count != int(data["k1"]) or devices["M14"].count != int(data["k2"]):

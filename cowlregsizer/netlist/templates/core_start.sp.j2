@@ -1,22 +1,24 @@
-prereg_core at {{ corner }}: start-up from zero on an ideal {{ supply }} V rail
+prereg_core at {{ corner }}: start-up from zero, the ideal {{ supply }} V rail rising before EN
 .lib {{ library }} {{ corner }}
 .include {{ netlist }}
 .options reltol=1e-4
 
-VDD vdd 0 {{ supply }}
+* the rail rises over 2 us from zero, so that the core sits in its zero-current state when EN rises
+VDD vdd 0 PWL(0 0 2u {{ supply }})
 VIN vin 0 {{ vin }}
 VEN en 0 PWL(0 0 {{ enable_at }} 0 {{ enable_at + 0.1e-6 }} {{ vin }})
 VIBUF vdd ibuf 0
 XDUT vdd vin en 0 vref vbn ibuf run prereg_core
 
 .control
-save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id]
 {% for temperature in temperatures %}
 option temp={{ temperature }}
 tran 20n {{ stop }} uic
 meas tran ib_{{ loop.index0 }} find @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at={{ stop }}
 meas tran vref_{{ loop.index0 }} find v(vref) at={{ stop }}
 meas tran run_{{ loop.index0 }} find v(run) at={{ stop }}
+meas tran injection_{{ loop.index0 }} find @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id] at={{ stop }}
 let crossings = 0
 let previous = 0
 let level = {{ vin / 2 }}

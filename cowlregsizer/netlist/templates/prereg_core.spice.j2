@@ -49,14 +49,15 @@ X{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_xhigh_po W={{ width }} L={{ le
 {{ xhigh("RINJ", "inj2", "nb", resistors.RINJ.width, resistors.RINJ.length) }}
 
 * run: set at once, cleared by a constant current after a delay, or at once by EN
+* MN4 trips near its threshold, not at half of VIN, so the delay moves little with VIN
 {{ fet("MPU", "hold", "below", "VIN", "VIN") }}
 {{ fet("M23", "lb", "pth", "VIN", "VIN") }}
 {{ fet("M24", "lb", "lb", "VSS", "VSS", size="M24") }}
-{{ fet("M25", "hold", "lb", "VSS", "VSS", size="M24") }}
+{{ fet("M25", "hold", "lb", "VSS", "VSS") }}
 {{ fet("MCLR", "hold", "enb", "VSS", "VSS") }}
 XCD hold VSS sky130_fd_pr__cap_mim_m3_1 W={{ capacitors.CD.width }} L={{ capacitors.CD.length }}
 {{ fet("MN4", "holdb", "hold", "VSS", "VSS", size="LOGICN") }}
-{{ fet("MP4", "holdb", "hold", "VIN", "VIN", size="LOGICP") }}
+{{ fet("M26", "holdb", "pth", "VIN", "VIN", size="M23") }}
 {{ fet("MN5", "RUN", "holdb", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MN6", "RUN", "enb", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MP5", "run1", "holdb", "VIN", "VIN", size="LOGICP") }}
