@@ -38,7 +38,10 @@ First review
      - Blocks vout_high
      - D0 and R2 are chosen together from the tables at Iref(T), with the zero-slope point 80 mV inside the EA
        input range at ss and -40 C.
-     - Not covered yet (pending rows cowlregsizer:equations and prereg:spec:vout_high).
+     - The sizer chooses D0 (W2/L0.5) and R2 (184 kOhm) so that Vref keeps 105 mV inside the input range at
+       ss and -40 C and 91 mV at its worst corner, and ``compare --core`` holds the predicted Vref within
+       0.7 % of ngspice at 15 points. The dc bench of the block is not built (pending row
+       prereg:spec:vout_high).
    * - DR4
      - M7 at W/L 40/1 needs 0.97 V at ss and -40 C, which leaves 70 mV under the top of the EA output window
        against a 100 mV rule.
@@ -64,7 +67,8 @@ First review
      - A planted fault passes
      - startup_time is measured against the corner's trimmed VOUT, a run that never enters the band prints a
        time past the limit, and every transient bench checks the core current.
-     - Not covered yet (pending row cowlregsizer:fault:startup_removed).
+     - Not covered yet (pending row cowlregsizer:fault:startup_removed). Note that the core alone, without
+       its injection, starts by itself at ff and 85 C, so the fault must be judged where it stays off.
    * - DR8
      - With EN low and the divider connected, 0.15 to 0.9 uA flows from VIN.
      - Blocks disabled_leakage
@@ -124,15 +128,18 @@ Second review
      - Threatens startup_peak
      - While held, M7 is cut off by a series switch, the EA output sits at a replica of M7's gate-source
        voltage, and R3 and M6 join only at the release.
-     - Not covered yet, because the start-up sequence and the startup bench are not built (pending row
-       prereg:spec:startup_peak).
+     - Not covered yet, because the hold and the startup bench of the block are not built (pending row
+       prereg:spec:startup_peak). The core's run signal, which releases the hold, rises exactly once in every
+       start of the comparison.
    * - R2-2
      - A permitted load step at ss and -40 C dips VOUT below what the core needs, a hold with no memory
        re-engages, and VOUT collapses.
      - The logic on VOUT loses its state
      - After the first release the hold returns only after the core current has stayed under a quarter of its
        value for 5 us, or at once when EN falls.
-     - Not covered yet (pending row prereg:spec:hold_through_steps).
+     - In part. The core's run signal is built with that delay, and a test on a stepped rail at ss and -40 C
+       keeps it high through a 1 us dip to 0.8 V. The hold and the steps bench of the block are not built
+       (pending row prereg:spec:hold_through_steps).
    * - R3-1
      - A short EN-low interval leaves the gate of MN at VSS while the core runs on, so the release finds Cc far
        from its regulation voltage.
@@ -144,4 +151,5 @@ Second review
        dead core as running.
      - Threatens duty_cycle and startup_time
      - The sequence reads a copy of M8's current, the PMOS side, which the injection cannot raise.
-     - Not covered yet (pending row cowlregsizer:equations).
+     - A test of the core on a stepped rail at ss and -40 C, where 10 us at 0.4 V brings run low and keeps it
+       low while the injection runs, and the core restarts when the rail returns.
