@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cowlregsizer import InputError, kit
+from cowlregsizer import InputError
 from cowlregsizer.tables import lookup, sweep
 
 TABLES = Path(__file__).resolve().parents[1] / "build" / "tables"

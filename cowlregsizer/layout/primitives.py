@@ -1,8 +1,6 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
-import yaml
 
 DEVICES = {"nfet_01v8_lvt": "nmos", "pfet_01v8_lvt": "pmos"}
 TAPS = ("ptap", "ntap")
@@ -31,11 +29,6 @@ class Row:
     pins: list
     columns: list
     tracks: list
-
-
-def load_tech(path=None):
-    path = Path(path) if path else Path(__file__).with_name("tech.yaml")
-    return yaml.safe_load(path.read_text())
 
 
 class _Canvas:

@@ -2,13 +2,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
-import yaml
 from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
-from cowlregsizer import InputError, kit
+from cowlregsizer import InputError, kit, read_mapping
 from cowlregsizer.layout import primitives
 
 TECHNOLOGY = Path(__file__).with_name("tech.yaml")
@@ -40,17 +39,7 @@ class Technology:
 
 def load(path=TECHNOLOGY):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except yaml.YAMLError as error:
-        raise InputError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: expected a mapping at the top")
-    for key in ("kit", "grid", "layers", "rules", "templates"):
-        if key not in data:
-            raise InputError(f"{path.name}: {key}: missing")
+    data = read_mapping(path, ("kit", "grid", "layers", "rules", "templates"))
     kit.resolve(data["kit"], f"{path.name}: kit")
     return Technology(data, path)
 

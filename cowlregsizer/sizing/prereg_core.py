@@ -3,9 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import yaml
 
-from cowlregsizer import InputError, equations
+from cowlregsizer import InputError, equations, read_mapping
 from cowlregsizer.sizing import prereg_ea
 
 DEFAULTS = Path(__file__).with_name("prereg_core.yaml")
@@ -43,17 +42,7 @@ class Core:
 
 def load(path=DEFAULTS):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except yaml.YAMLError as error:
-        raise InputError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: expected a mapping at the top")
-    for key in ("supply", "vin", "k1", "k2", "devices", "resistors", "reference", "capacitors"):
-        if key not in data:
-            raise InputError(f"{path}: {key}: missing")
+    data = read_mapping(path, ("supply", "vin", "k1", "k2", "devices", "resistors", "reference", "capacitors"))
     devices = {}
     for name, entry in data["devices"].items():
         try:

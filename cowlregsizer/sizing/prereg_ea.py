@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, read_mapping
 
 DEFAULTS = Path(__file__).with_name("prereg_ea.yaml")
 DEVICE_TYPES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -33,18 +32,7 @@ class Sizes:
 
 def load(path=DEFAULTS):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except yaml.YAMLError as error:
-        raise InputError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: expected a mapping at the top")
-
-    for key in ("tail_current", "common_mode", "supply", "devices"):
-        if key not in data:
-            raise InputError(f"{path}: {key}: missing")
+    data = read_mapping(path, ("tail_current", "common_mode", "supply", "devices"))
 
     devices = {}
     for name in ("M1", "M2", "M3", "M4", "MT"):

@@ -8,9 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import yaml
 
-from cowlregsizer import InputError, kit
+from cowlregsizer import InputError, kit, read_mapping
 from cowlregsizer.netlist import render
 
 DEVICES = Path(__file__).with_name("devices.yaml")
@@ -54,17 +53,7 @@ class Plan:
 
 def load_plan(path=DEVICES):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
-    except yaml.YAMLError as error:
-        raise InputError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
-    if not isinstance(data, dict):
-        raise InputError(f"{path}: expected a mapping at the top")
-    for key in ("vsb", "temperatures", "corners", "vgs_step", "devices"):
-        if key not in data:
-            raise InputError(f"{path.name}: {key}: missing")
+    data = read_mapping(path, ("vsb", "temperatures", "corners", "vgs_step", "devices"))
 
     devices = {}
     for name, entry in data["devices"].items():

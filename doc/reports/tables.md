@@ -1,17 +1,18 @@
 # gm/ID tables: build report
 
-Written by `cowlregsizer tables --report doc/reports/tables.md` on a machine with 8 cores (x86_64), ngspice 45.
+Written by `cowlregsizer tables --report doc/reports/tables.md` on 2 cores (x86_64), ngspice 45.
 
-Each corner is one ngspice deck of 28 instances, one for each device type and length, run through 108 DC sweeps of VGS (three temperatures, six VSB and six VDS values). The decks ran on 5 workers, one ngspice thread each.
+Each corner is one ngspice deck of 28 instances, one for each device type and length, run through 108 DC sweeps of VGS (three temperatures, six VSB and six VDS values). The decks ran on 2 workers, one ngspice thread each.
 
 | Deck | Time (s) |
 |---|---|
-| ss | 38 |
-| ff | 39 |
-| sf | 39 |
-| tt | 41 |
-| fs | 42 |
-| all, wall clock | 42 |
+| ss | 29 |
+| tt | 30 |
+| ff | 28 |
+| sf | 28 |
+| fs | 27 |
+| all decks, wall clock | 84 |
+| whole run, with reading the results and writing the tables | 109 |
 
 | Device | Points |
 |---|---|
