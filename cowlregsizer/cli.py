@@ -28,8 +28,9 @@ def layout(arguments):
 def tables(arguments):
     import os
 
+    from cowlregsizer import ngspice
     from cowlregsizer.tables import lookup, report, sweep
-    workers = arguments.workers or min(5, len(os.sched_getaffinity(0)))
+    workers = arguments.workers or ngspice.workers()
     result = sweep.build(arguments.build, workers)
     for path in result["files"]:
         print(f"wrote {path}")
@@ -48,12 +49,10 @@ def tables(arguments):
 
 
 def compare(arguments):
-    import os
-
-    from cowlregsizer import compare as comparison
+    from cowlregsizer import compare as comparison, ngspice
     if not arguments.core:
         raise InputError("compare: only --core is built so far")
-    workers = arguments.workers or min(5, len(os.sched_getaffinity(0)))
+    workers = arguments.workers or ngspice.workers()
     core, rows = comparison.core_rows(arguments.build, workers)
     text = comparison.markdown(core, rows)
     path = Path(arguments.build) / "reports" / "compare_core.md"
@@ -62,8 +61,7 @@ def compare(arguments):
     print(text)
     print(f"wrote {path}")
     failures = comparison.ratio_failures(rows)
-    starts = [row for row in rows if row["figure"] == "ib"
-              and (row["rises"] != 1 or row["run"] < 1.0 or row["injection"] >= comparison.INJECTION_AFTER)]
+    starts = comparison.start_failures(rows)
     for row in failures:
         print(f"compare: FAIL {row['figure']} at {row['corner']}, {row['temperature']:g} C: predicted "
               f"{row['predicted']:.4g}, ngspice {row['simulated']:.4g}, ratio {row['ratio']:.3f}", file=sys.stderr)

@@ -1,16 +1,16 @@
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, ngspice
 from cowlregsizer.netlist import render, write_prereg_core
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.tables import lookup, sweep
 
 LOW, HIGH = 0.5, 2.0
 INJECTION_AFTER = 0.2e-6
+RUN_HIGH = 1.0
 AIM = 0.10
 CORE_VIN = 3.0
 START_STOP = 40e-6
@@ -51,17 +51,14 @@ def parse_figures(text, names, source):
     return found
 
 
+def start_failures(rows):
+    """Starts whose run signal did not rise exactly once and stay high, or that left the injection on."""
+    return [row for row in rows if row["figure"] == "ib"
+            and (row["rises"] != 1 or row["run"] < RUN_HIGH or row["injection"] >= INJECTION_AFTER)]
+
+
 def run_deck(deck):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                                timeout=DECK_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise InputError(f"{deck}: ngspice did not finish") from None
-    output = result.stdout + result.stderr
-    (deck.parent / f"{deck.stem}.log").write_text(output)
-    if result.returncode != 0:
-        raise InputError(f"{deck}: ngspice failed (exit {result.returncode})")
-    return output
+    return ngspice.run(deck, DECK_SECONDS)
 
 
 def core_rows(build, workers, report=print):
@@ -75,9 +72,7 @@ def core_rows(build, workers, report=print):
     folder = build / "compare" / "core"
     decks = []
     for corner in prereg_core.CORNERS:
-        run = folder / corner
-        run.mkdir(parents=True, exist_ok=True)
-        (run / ".spiceinit").write_text(sweep.SPICEINIT)
+        run = ngspice.prepare(folder / corner)
         decks.append(render("core_start.sp.j2", run / "start.sp", corner=corner, supply=core.supply,
                             library=sweep.library(), netlist=netlist, vin=CORE_VIN, enable_at=ENABLE_AT,
                             temperatures=prereg_core.TEMPERATURES, stop=START_STOP))

@@ -1,6 +1,6 @@
 import pytest
 
-from cowlregsizer import InputError, compare
+from cowlregsizer import InputError, compare, ngspice
 
 
 def rows(*ratios):
@@ -40,3 +40,30 @@ def test_figures_are_read():
 def test_missing_or_garbled_result_fails(text, message):
     with pytest.raises(InputError, match=message):
         compare.parse_figures(text, ["ib_0", "vref_0"], "deck")
+
+
+def start(rises=1, run=2.2, injection=0.0):
+    return [{"figure": "ib", "corner": "tt", "temperature": 27.0, "ratio": 1.0, "rises": rises, "run": run,
+             "injection": injection}]
+
+
+@pytest.mark.parametrize("row, fails", [
+    (start(), False),
+    (start(rises=0), True),
+    (start(rises=2), True),
+    (start(run=1.01), False),
+    (start(run=0.99), True),
+    (start(injection=0.19e-6), False),
+    (start(injection=0.21e-6), True),
+])
+def test_start_gate(row, fails):
+    assert bool(compare.start_failures(row)) == fails
+
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    folder = ngspice.prepare(tmp_path / "run")
+    deck = folder / "broken.sp"
+    deck.write_text("broken deck\nX1 a b nokit_device W=1 L=1\n.end\n")
+    with pytest.raises(InputError, match="ngspice failed"):
+        ngspice.run(deck, 60)
+    assert (folder / "broken.log").is_file()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cowlregsizer import compare, equations
+from cowlregsizer import compare, equations, ngspice
 from cowlregsizer.netlist import TEMPLATES, environment_for, render, write_prereg_core
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.tables import lookup, sweep
@@ -23,8 +23,7 @@ def sized():
 
 
 def run(folder, template, **values):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sweep.SPICEINIT)
+    ngspice.prepare(folder)
     deck = render(template, folder / "deck.sp", library=sweep.library(), **values)
     return compare.run_deck(deck)
 

@@ -1,12 +1,11 @@
 import functools
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, ngspice
 from cowlregsizer.tables import lookup, sweep
 
 TABLES = Path(__file__).resolve().parents[1] / "build" / "tables"
@@ -22,7 +21,7 @@ def table(device):
 def operating_point(tmp_path, device, corner, temperature, width, length, vgs, vds, vsb):
     """id and gm of one device from its own ngspice operating point, in A and S."""
     sign = -1 if device.startswith("pfet") else 1
-    (tmp_path / ".spiceinit").write_text(sweep.SPICEINIT)
+    ngspice.prepare(tmp_path)
     probe = f"@m.x1.msky130_fd_pr__{device}"
     (tmp_path / "op.sp").write_text(f"""operating point of {device}
 .lib {sweep.library()} {corner}
@@ -37,8 +36,7 @@ print {probe}[id] {probe}[gm]
 .endc
 .end
 """)
-    output = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120).stdout
+    output = ngspice.run(tmp_path / "op.sp", 120)
     values = {}
     for line in output.splitlines():
         if line.startswith(probe):

@@ -9,14 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError, kit, read_mapping
+from cowlregsizer import InputError, kit, ngspice, read_mapping
 from cowlregsizer.netlist import render
 
 DEVICES = Path(__file__).with_name("devices.yaml")
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 STORED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 
 # a sweep point of a deck is allowed this long before the deck counts as hung
 SECONDS_PER_STEP = 30
@@ -152,8 +151,7 @@ def write_deck(plan, corner, folder):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    ngspice.prepare(folder)
     listed = instances(plan)
     vgs = plan.vgs_axis()
     render("tables.sp.j2", folder / "tables.sp", devices=list(plan.devices), corner=corner,
@@ -164,15 +162,7 @@ def write_deck(plan, corner, folder):
 
 def run_deck(deck, step_count):
     started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                                timeout=SECONDS_PER_STEP * step_count)
-    except subprocess.TimeoutExpired:
-        raise InputError(f"{deck}: ngspice did not finish") from None
-    (deck.parent / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|could not find a valid modelname", result.stdout + result.stderr,
-                                           re.M):
-        raise InputError(f"{deck}: ngspice failed (exit {result.returncode}), see ngspice.log")
+    ngspice.run(deck, SECONDS_PER_STEP * step_count)
     return time.monotonic() - started
 
 
