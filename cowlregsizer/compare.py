@@ -75,7 +75,7 @@ def core_rows(build, workers, report=print):
         run = ngspice.prepare(folder / corner)
         decks.append(render("core_start.sp.j2", run / "start.sp", corner=corner, supply=core.supply,
                             library=sweep.library(), netlist=netlist, vin=CORE_VIN, enable_at=ENABLE_AT,
-                            temperatures=prereg_core.TEMPERATURES, stop=START_STOP))
+                            temperatures=prereg_core.TEMPERATURES, stop=START_STOP, injection=True))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(run_deck, decks))
 

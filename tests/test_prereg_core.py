@@ -34,9 +34,10 @@ def netlist(tmp_path, templates=None):
 
 
 def start(tmp_path, corner, temperature, vin, templates=None):
+    # MI2 is the injection device, which the planted bug deletes, so it is probed only where it exists
     core, path = netlist(tmp_path, templates)
     output = run(tmp_path / "run", "core_start.sp.j2", corner=corner, supply=core.supply, netlist=path, vin=vin,
-                 enable_at=compare.ENABLE_AT, temperatures=[temperature], stop=30e-6)
+                 enable_at=compare.ENABLE_AT, temperatures=[temperature], stop=30e-6, injection=templates is None)
     return compare.parse_figures(output, ["ib_0", "vref_0", "run_0", "rises_0"], "start")
 
 

@@ -11,14 +11,16 @@ VIBUF vdd ibuf 0
 XDUT vdd vin en 0 vref vbn ibuf run prereg_core
 
 .control
-save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]{{ ' @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id]' if injection else '' }}
 {% for temperature in temperatures %}
 option temp={{ temperature }}
 tran 20n {{ stop }} uic
 meas tran ib_{{ loop.index0 }} find @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at={{ stop }}
 meas tran vref_{{ loop.index0 }} find v(vref) at={{ stop }}
 meas tran run_{{ loop.index0 }} find v(run) at={{ stop }}
+{% if injection %}
 meas tran injection_{{ loop.index0 }} find @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id] at={{ stop }}
+{% endif %}
 let crossings = 0
 let previous = 0
 let level = {{ vin / 2 }}
