@@ -3,7 +3,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
-.PHONY: all tables netlist layout signoff compare test clean help
+.PHONY: all tables accuracy netlist layout signoff compare test clean help
 
 all: tables netlist layout  ## everything that exists so far
 
@@ -17,9 +17,12 @@ $(VENV)/.installed: pyproject.toml
 
 tables: $(BUILD)/tables/.built  ## gm/ID tables of every device type at every corner
 
-$(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowlregsizer/tables/sweep.py cowlregsizer/netlist/templates/tables.sp.j2
+$(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowlregsizer/tables/sweep.py cowlregsizer/ngspice.py cowlregsizer/netlist/templates/tables.sp.j2
 	$(PYTHON) -m cowlregsizer --build $(BUILD) tables --plot
 	touch $@
+
+accuracy: $(VENV)/.installed tables  ## table lookups beside ngspice at points off the grid
+	$(PYTHON) -m cowlregsizer --build $(BUILD) accuracy
 
 netlist: $(VENV)/.installed tables  ## cell netlists and benches
 	$(PYTHON) -m cowlregsizer --build $(BUILD) netlist

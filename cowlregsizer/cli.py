@@ -29,23 +29,43 @@ def tables(arguments):
     import os
 
     from cowlregsizer import ngspice
-    from cowlregsizer.tables import lookup, report, sweep
+    from cowlregsizer.tables import report, sweep
     workers = arguments.workers or ngspice.workers()
-    result = sweep.build(arguments.build, workers)
+    previous = report.read_previous(arguments.previous) if arguments.previous else None
+    plan = sweep.load_plan()
+    result = sweep.build(arguments.build, workers, plan)
     for path in result["files"]:
         print(f"wrote {path}")
+    result["plan"] = plan
     result["cpus"] = len(os.sched_getaffinity(0))
     result["ngspice_version"] = sweep.ngspice_version()
-    result["device_points"] = {path.stem: lookup.load(path).values["id"].size for path in result["files"]}
     command = "cowlregsizer tables" + (f" --report {arguments.report}" if arguments.report else "")
+    text = report.markdown(result, command, previous)
     for path in [Path(arguments.build) / "tables" / "report.md"] + ([Path(arguments.report)] if arguments.report else []):
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report.markdown(result, command))
+        path.write_text(text)
         print(f"wrote {path}")
     if arguments.plot:
         from cowlregsizer.tables.plot import plot_device
         for path in result["files"]:
             print(f"wrote {plot_device(lookup.load(path), Path(arguments.build) / 'tables' / 'plots')}")
+
+
+def accuracy(arguments):
+    from cowlregsizer import ngspice
+    from cowlregsizer.tables import accuracy as check
+    results = check.run(arguments.build, arguments.workers or ngspice.workers())
+    command = "cowlregsizer accuracy" + "".join(f" --{name} {getattr(arguments, name)}" for name in ("report", "misses")
+                                                if getattr(arguments, name))
+    text = check.markdown(results, command)
+    print(text)
+    for path in [Path(arguments.build) / "reports" / "tables_accuracy.md"] + (
+            [Path(arguments.report)] if arguments.report else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
+    if arguments.misses:
+        print(f"wrote {check.write_listed(check.misses(results), arguments.misses, command)}")
 
 
 def compare(arguments):
@@ -84,7 +104,13 @@ def main(argv=None):
     sweep.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
     sweep.add_argument("--plot", action="store_true", help="also write PNG plots at tt")
     sweep.add_argument("--report", help="also write the build report here")
+    sweep.add_argument("--previous", help="an earlier build report, set beside this one")
     sweep.set_defaults(run=tables)
+    check = commands.add_parser("accuracy", help="table lookups beside ngspice at points off the grid")
+    check.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    check.add_argument("--report", help="also write the report here")
+    check.add_argument("--misses", help="write every point that misses the aim here")
+    check.set_defaults(run=accuracy)
     judge = commands.add_parser("compare", help="predictions beside ngspice at every corner")
     judge.add_argument("--core", action="store_true", help="Ib and Vref of prereg_core")
     judge.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")

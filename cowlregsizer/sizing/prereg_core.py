@@ -80,13 +80,13 @@ def xhigh_length(width, resistance, step=0.005):
 
 def _current_vgs(table, current_per_width, corner, temperature, length, vds, vsb=0.0):
     """VGS at which a device carries a current per um, read from the table's curve in log(id)."""
-    values = table._slice(corner, temperature, length, vsb, vds, ("id",))
-    currents = np.log(np.maximum(values["id"], 1e-30))
+    vgs, currents = table.curve("id", corner, temperature, length, vsb, vds)
+    currents = np.log(np.maximum(currents, 1e-30))
     target = math.log(current_per_width)
     if not currents[0] <= target <= currents[-1]:
         raise InputError(f"{table.device}: {current_per_width:.3g} A/um is outside the table at {corner}, "
                          f"{temperature:g} C, L {length:g} um")
-    return float(np.interp(target, currents, table.axes["vgs"]))
+    return float(np.interp(target, currents, vgs))
 
 
 def diode_vgs(table, device, current, corner, temperature):

@@ -2,8 +2,6 @@ from pathlib import Path
 
 import matplotlib
 
-from cowlregsizer.tables.lookup import RATIOS
-
 
 def plot_device(table, folder, corner="tt", temperature=27.0, vsb=0.0):
     matplotlib.use("Agg")
@@ -12,13 +10,14 @@ def plot_device(table, folder, corner="tt", temperature=27.0, vsb=0.0):
     vds = float(table.axes["vds"][len(table.axes["vds"]) // 2])
     figure, axes = plt.subplots(1, 3, figsize=(15, 4.5))
     for length in table.axes["length"]:
-        values = table._slice(corner, temperature, float(length), vsb, vds)
-        gm_id = RATIOS["GM_ID"](values)
-        on = values["id"] > 1e-12
+        length = float(length)
+        _, gm_id = table.curve("GM_ID", corner, temperature, length, vsb, vds)
+        _, current = table.curve("ID_W", corner, temperature, length, vsb, vds)
+        on = current > 1e-12
         label = f"L {length:g} um"
-        axes[0].semilogy(gm_id[on], values["id"][on], label=label)
-        axes[1].semilogy(gm_id[on], RATIOS["GM_GDS"](values)[on], label=label)
-        axes[2].semilogy(gm_id[on], RATIOS["FT"](values)[on], label=label)
+        axes[0].semilogy(gm_id[on], current[on], label=label)
+        for axis, quantity in ((axes[1], "GM_GDS"), (axes[2], "FT")):
+            axis.semilogy(gm_id[on], table.curve(quantity, corner, temperature, length, vsb, vds)[1][on], label=label)
     for axis, name in zip(axes, ("ID/W (A/um)", "gm/gds", "fT (Hz)")):
         axis.set_xlabel("gm/ID (1/V)")
         axis.set_ylabel(name)

@@ -17,8 +17,11 @@ QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vds
 STORED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
 
-# a sweep point of a deck is allowed this long before the deck counts as hung
-SECONDS_PER_STEP = 30
+# drawn lengths lie on the manufacturing grid, so the last length of a model bin is one step under its edge
+GRID = 0.005
+
+# a DC sweep of a deck is allowed this long before the deck counts as hung
+SECONDS_PER_STEP = 10
 
 
 @dataclass(frozen=True)
@@ -29,6 +32,7 @@ class Device:
     lengths: tuple
     vgs: tuple
     vds: tuple
+    left_out: tuple = ()
 
     @property
     def sign(self):
@@ -60,7 +64,8 @@ def load_plan(path=DEVICES):
             device = Device(name, entry["polarity"], float(entry["finger_width"]),
                             tuple(float(value) for value in entry["lengths"]),
                             tuple(float(value) for value in entry["vgs"]),
-                            tuple(float(value) for value in entry["vds"]))
+                            tuple(float(value) for value in entry["vds"]),
+                            tuple((float(low), float(high)) for low, high in entry.get("left_out", ())))
         except (KeyError, TypeError, ValueError) as error:
             raise InputError(f"{path.name}: devices.{name}: bad or missing field {error}") from None
         if device.polarity not in ("n", "p"):
@@ -102,6 +107,68 @@ def model_files(lib, corners):
     return files
 
 
+def model_bins(files, device, width):
+    """(lmin, lmax) in um of every model bin of a device type that holds a width in um, read from the kit."""
+    for path in files:
+        text = path.read_text()
+        subcircuit = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text, re.S | re.M | re.I)
+        if subcircuit:
+            break
+    else:
+        raise InputError(f"{files[0]}: no subcircuit sky130_fd_pr__{device} in the library's model files")
+    instance = re.search(r"^M\S*(?:\s+\S+){4}\s+(\S+)", subcircuit.group(0), re.M)
+    if not instance:
+        raise InputError(f"{path}: sky130_fd_pr__{device} has no MOS instance")
+    model = instance.group(1)
+
+    bins = []
+    for card in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+\s*\n((?:\+.*\n)+)", text, re.M | re.I):
+        limits = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", card.group(1), re.I))
+        if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
+            raise InputError(f"{path}: a bin of {model} lacks one of lmin, lmax, wmin and wmax")
+        low, high, narrow, wide = (float(limits[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+        if narrow <= width < wide:
+            bins.append((round(low, 6), round(high, 6)))
+    if not bins:
+        raise InputError(f"{path}: {model} has no bin for W = {width:g} um")
+    bins.sort()
+    for (_, high), (low, _) in zip(bins, bins[1:]):
+        if abs(high - low) > 1e-6:
+            raise InputError(f"{path}: the bins of {model} at W = {width:g} um leave a gap from {high:g} to {low:g} um")
+    return bins
+
+
+def plan_bins(plan):
+    """The model bins of every device type of a plan, at its table width."""
+    files = model_files(library(), plan.corners)
+    return {name: model_bins(files, name, device.finger_width) for name, device in plan.devices.items()}
+
+
+def check_lengths(device, bins):
+    """Every model bin that the lengths reach holds its first and last drawable lengths, or is left out whole."""
+    lengths = device.lengths
+    start, stop = lengths[0], lengths[-1]
+    for length in lengths:
+        if not any(low - 1e-9 <= length < high - 1e-9 for low, high in bins):
+            raise InputError(f"{device.name}: L = {length:g} um lies in no model bin")
+    for low, high in bins:
+        if high <= start + 1e-9 or low > stop + 1e-9:
+            continue
+        inside = [length for length in lengths if low - 1e-9 <= length < high - 1e-9]
+        left_out = any(abs(low - left[0]) < 1e-9 and abs(high - left[1]) < 1e-9 for left in device.left_out)
+        if left_out:
+            if inside:
+                raise InputError(f"{device.name}: the bin {low:g} to {high:g} um is left out but holds L = {inside[0]:g} um")
+            continue
+        first, last = max(low, start), min(round(high - GRID, 6), stop)
+        for needed in (first, last):
+            if not any(abs(length - needed) < 1e-9 for length in inside):
+                raise InputError(f"{device.name}: the model bin {low:g} to {high:g} um needs a node at L = {needed:g} um")
+    for left in device.left_out:
+        if not any(abs(low - left[0]) < 1e-9 and abs(high - left[1]) < 1e-9 for low, high in bins):
+            raise InputError(f"{device.name}: left_out {left[0]:g} to {left[1]:g} um is not a model bin")
+
+
 def checksum(files):
     digest = hashlib.sha256()
     for path in files:
@@ -124,24 +191,23 @@ def instances(plan):
     listed = []
     for device_index, device in enumerate(plan.devices.values()):
         for length_index, length in enumerate(device.lengths):
-            listed.append({"name": f"d{device_index}l{length_index}", "device": device.name, "sign": device.sign,
-                           "width": device.finger_width, "length": length})
+            listed.append({"name": f"d{device_index}l{length_index}", "device": device.name,
+                           "drain": f"d{device_index}", "gate": "gn" if device.sign > 0 else "gp",
+                           "bulk": "bn" if device.sign > 0 else "bp", "width": device.finger_width,
+                           "length": length})
     return listed
 
 
-def steps(plan, listed):
+def steps(plan):
     """Every temperature, VSB and VDS combination, in that order of nesting."""
     result = []
     vds_count = len(next(iter(plan.devices.values())).vds)
     for temperature_index, temperature in enumerate(plan.temperatures):
         for vsb_index, vsb in enumerate(plan.vsb):
             for vds_index in range(vds_count):
-                drains, bulks = {}, {}
-                for instance in listed:
-                    device = plan.devices[instance["device"]]
-                    drains[instance["name"]] = device.sign * device.vds[vds_index]
-                    bulks[instance["name"]] = -device.sign * vsb
-                result.append({"temp": temperature, "drains": drains, "bulks": bulks,
+                drains = {f"vd{device_index}": device.sign * device.vds[vds_index]
+                          for device_index, device in enumerate(plan.devices.values())}
+                result.append({"temp": temperature, "drains": drains, "vbn": -vsb, "vbp": vsb,
                                "stem": f"t{temperature_index}b{vsb_index}d{vds_index}",
                                "index": (temperature_index, vsb_index, vds_index)})
     return result
@@ -152,33 +218,15 @@ def write_deck(plan, corner, folder):
     if folder.exists():
         shutil.rmtree(folder)
     ngspice.prepare(folder)
-    listed = instances(plan)
     vgs = plan.vgs_axis()
     render("tables.sp.j2", folder / "tables.sp", devices=list(plan.devices), corner=corner,
-           library=library(), instances=listed, quantities=QUANTITIES, steps=steps(plan, listed),
+           library=library(), instances=instances(plan), quantities=QUANTITIES, steps=steps(plan),
            vgs_start=vgs[0], vgs_stop=vgs[-1], vgs_step=plan.vgs_step)
     return folder / "tables.sp"
 
 
-def run_deck(deck, step_count):
-    started = time.monotonic()
-    ngspice.run(deck, SECONDS_PER_STEP * step_count)
-    return time.monotonic() - started
-
-
-def read_step(path, count):
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise InputError(f"{path}: unreadable ({error})") from None
-    if data.shape != (count, len(QUANTITIES) + 1) or not np.all(np.isfinite(data)):
-        raise InputError(f"{path}: expected {count} rows of {len(QUANTITIES) + 1} numbers, got {data.shape}")
-    return data
-
-
-def collect(plan, corner_folders):
-    """Arrays of every device, shaped as AXES, from the decks' output files."""
-    listed = instances(plan)
+def empty_arrays(plan):
+    """Arrays of every device, shaped as AXES, to be filled corner by corner."""
     vgs = plan.vgs_axis()
     vds_count = len(next(iter(plan.devices.values())).vds)
     arrays = {}
@@ -188,40 +236,54 @@ def collect(plan, corner_folders):
                  int(keep.sum()))
         arrays[device.name] = {"vgs": vgs[keep], "keep": keep,
                                "values": {name: np.empty(shape) for name in STORED}}
-    step_list = steps(plan, listed)
-    for corner_index, folder in enumerate(corner_folders):
-        for step in step_list:
-            for instance in listed:
-                device = plan.devices[instance["device"]]
-                entry = arrays[device.name]
-                data = read_step(Path(folder) / f"{step['stem']}_{instance['name']}.txt", len(vgs))
-                length_index = device.lengths.index(instance["length"])
-                where = (corner_index, step["index"][0], length_index, step["index"][1], step["index"][2])
-                for column, name in enumerate(STORED, start=1):
-                    value = data[entry["keep"], column]
-                    if name in ("id", "gm", "gds", "gmb", "cgs", "cgd", "cdd", "cgg"):
-                        value = np.abs(value)
-                    if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd"):
-                        value = value / instance["width"]
-                    elif name == "vth":
-                        value = device.sign * value
-                    entry["values"][name][where] = value
     return arrays
 
 
-def write_tables(plan, arrays, folder, metadata):
+def collect(plan, folder, corner_index, arrays):
+    """Fill one corner of the arrays from its deck's raw files, and delete the files once read."""
+    folder = Path(folder)
+    listed = instances(plan)
+    vgs = plan.vgs_axis()
+    for step in steps(plan):
+        path = folder / f"{step['stem']}.raw"
+        vectors = ngspice.read_raw(path)
+        sweep = vectors.get("v-sweep")
+        if sweep is None or sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-9):
+            raise InputError(f"{path}: the sweep does not run over the table's {len(vgs)} VGS points")
+        for instance in listed:
+            device = plan.devices[instance["device"]]
+            entry = arrays[device.name]
+            where = (corner_index, step["index"][0], device.lengths.index(instance["length"]), step["index"][1],
+                     step["index"][2])
+            for quantity, name in zip(QUANTITIES, STORED):
+                vector = f"@m.x{instance['name']}.msky130_fd_pr__{device.name}[{quantity}]"
+                if vector not in vectors:
+                    raise InputError(f"{path}: no vector {vector}")
+                value = vectors[vector][entry["keep"]]
+                if not np.all(np.isfinite(value)):
+                    raise InputError(f"{path}: {vector} holds values that are not finite")
+
+                # ngspice reports vth and vdsat of a PMOS device as magnitudes already
+                if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd"):
+                    value = np.abs(value) / instance["width"]
+                entry["values"][name][where] = value
+        path.unlink()
+
+
+def write_tables(plan, arrays, bins, folder, metadata):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for device in plan.devices.values():
         entry = arrays[device.name]
         path = folder / f"{device.name}.npz"
-        np.savez_compressed(
-            path, axis_order=np.array(AXES), corner=np.array(plan.corners),
-            temperature=np.array(plan.temperatures), length=np.array(device.lengths), vsb=np.array(plan.vsb),
-            vds=np.array(device.vds), vgs=entry["vgs"], device=np.array(device.name),
-            finger_width=np.array(device.finger_width), **metadata,
-            **{name: values for name, values in entry["values"].items()})
+
+        # uncompressed, because zlib took longer than the decks and the tables are rebuilt, never kept
+        np.savez(path, axis_order=np.array(AXES), corner=np.array(plan.corners),
+                 temperature=np.array(plan.temperatures), length=np.array(device.lengths), vsb=np.array(plan.vsb),
+                 vds=np.array(device.vds), vgs=entry["vgs"], device=np.array(device.name),
+                 finger_width=np.array(device.finger_width), bins=np.array(bins[device.name]), **metadata,
+                 **{name: values for name, values in entry["values"].items()})
         written.append(path)
     return written
 
@@ -229,26 +291,36 @@ def write_tables(plan, arrays, folder, metadata):
 def build(build_folder, workers, plan=None, report=print):
     plan = plan or load_plan()
     build_folder = Path(build_folder)
-    lib = library()
-    files = model_files(lib, plan.corners)
+    files = model_files(library(), plan.corners)
+    bins = plan_bins(plan)
+    for device in plan.devices.values():
+        check_lengths(device, bins[device.name])
     metadata = {"ngspice_version": np.array(ngspice_version()), "models_sha256": np.array(checksum(files))}
     run_folder = build_folder / "tables" / "run"
     decks = [write_deck(plan, corner, run_folder / corner) for corner in plan.corners]
-    step_count = len(steps(plan, instances(plan)))
+    step_count = len(steps(plan))
+    arrays = empty_arrays(plan)
+
+    def run_and_collect(corner_index):
+        deck = decks[corner_index]
+        started = time.monotonic()
+        ngspice.run(deck, SECONDS_PER_STEP * step_count)
+        collect(plan, deck.parent, corner_index, arrays)
+        return time.monotonic() - started
 
     started = time.monotonic()
     times = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_deck, deck, step_count): corner for corner, deck in zip(plan.corners, decks)}
+        futures = {pool.submit(run_and_collect, index): corner for index, corner in enumerate(plan.corners)}
         for future in as_completed(futures):
             corner = futures[future]
             times[corner] = future.result()
             report(f"tables: {corner} done in {times[corner]:.0f} s ({len(times)} of {len(decks)})")
     decks_total = time.monotonic() - started
 
-    arrays = collect(plan, [deck.parent for deck in decks])
-    written = write_tables(plan, arrays, build_folder / "tables", metadata)
+    written = write_tables(plan, arrays, bins, build_folder / "tables", metadata)
     total = time.monotonic() - started
-    points = sum(values["values"]["id"].size for values in arrays.values())
-    return {"times": times, "decks_total": decks_total, "total": total, "workers": workers, "points": points, "files": written,
-            "steps": step_count, "instances": len(instances(plan))}
+    device_points = {name: values["values"]["id"].size for name, values in arrays.items()}
+    return {"times": times, "decks_total": decks_total, "total": total, "workers": workers,
+            "points": sum(device_points.values()), "device_points": device_points, "files": written,
+            "steps": step_count, "instances": len(instances(plan)), "bins": bins}

@@ -1,18 +1,21 @@
 gm/ID tables of {{ devices | join(", ") }} at {{ corner }}
 .lib {{ library }} {{ corner }}
 
-VGS vgs 0 0
-{% for instance in instances %}
+VGS gn 0 0
+EGP gp 0 gn 0 -1
+VBN bn 0 0
+VBP bp 0 0
+{% for device in devices %}
+VD{{ loop.index0 }} d{{ loop.index0 }} 0 0
+{% endfor %}
 
-E{{ instance.name }} g{{ instance.name }} 0 vgs 0 {{ instance.sign }}
-VD{{ instance.name }} d{{ instance.name }} 0 0
-VB{{ instance.name }} b{{ instance.name }} 0 0
-X{{ instance.name }} d{{ instance.name }} g{{ instance.name }} 0 b{{ instance.name }} sky130_fd_pr__{{ instance.device }} W={{ instance.width }} L={{ instance.length }} nf=1
+{% for instance in instances %}
+X{{ instance.name }} {{ instance.drain }} {{ instance.gate }} 0 {{ instance.bulk }} sky130_fd_pr__{{ instance.device }} W={{ instance.width }} L={{ instance.length }} nf=1
 {% endfor %}
 
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
+{# ngspice drops a save line that holds too many vectors, so each instance gets its own #}
 {% for instance in instances %}
 save {% for quantity in quantities %}@m.x{{ instance.name }}.msky130_fd_pr__{{ instance.device }}[{{ quantity }}] {% endfor %}
 
@@ -20,15 +23,13 @@ save {% for quantity in quantities %}@m.x{{ instance.name }}.msky130_fd_pr__{{ i
 {% for step in steps %}
 
 option temp={{ step.temp }}
-{% for instance in instances %}
-alter vd{{ instance.name }} dc={{ step.drains[instance.name] }}
-alter vb{{ instance.name }} dc={{ step.bulks[instance.name] }}
+alter vbn dc={{ step.vbn }}
+alter vbp dc={{ step.vbp }}
+{% for source, value in step.drains.items() %}
+alter {{ source }} dc={{ value }}
 {% endfor %}
 dc vgs {{ vgs_start }} {{ vgs_stop }} {{ vgs_step }}
-{% for instance in instances %}
-wrdata {{ step.stem }}_{{ instance.name }}.txt {% for quantity in quantities %}@m.x{{ instance.name }}.msky130_fd_pr__{{ instance.device }}[{{ quantity }}] {% endfor %}
-
-{% endfor %}
+write {{ step.stem }}.raw
 destroy all
 {% endfor %}
 quit
