@@ -46,6 +46,7 @@ def tables(arguments):
         path.write_text(text)
         print(f"wrote {path}")
     if arguments.plot:
+        from cowlregsizer.tables import lookup
         from cowlregsizer.tables.plot import plot_device
         for path in result["files"]:
             print(f"wrote {plot_device(lookup.load(path), Path(arguments.build) / 'tables' / 'plots')}")
