@@ -31,16 +31,18 @@ First review
        table that starts at VGS of 0.
      - Blocks sizing
      - Native tables start at VGS of -0.6 V and reach VSB of 1.35 V.
-     - Not covered yet (pending row cowlregsizer:tables).
+     - The point ``nfet_03v3_nvt ff 85 dr2`` of ``tests/test_table_accuracy.py`` looks up MN there and compares id,
+       gm and gds with ngspice's own operating point (within 0.01 %), and ``test_error_by_hand_at_the_dr2_point``
+       recomputes its error by hand.
    * - DR3
      - D0 carries the PTAT Iref, so its drop falls by about 0.63 mV/K. At Vref of 0.70 V the trimmed error
        reaches 62 mV at 85 C.
      - Blocks vout_high
      - D0 and R2 are chosen together from the tables at Iref(T), with the zero-slope point 80 mV inside the EA
        input range at ss and -40 C.
-     - The sizer chooses D0 (W2/L0.5) and R2 (184 kOhm) so that Vref keeps 105 mV inside the input range at
-       ss and -40 C and 91 mV at its worst corner, and ``compare --core`` holds the predicted Vref within
-       0.7 % of ngspice at 15 points. The dc bench of the block is not built (pending row
+     - The sizer chooses D0 (W2/L0.5) and R2 (189 kOhm) so that Vref keeps 110 mV inside the input range at
+       ss and -40 C and 96 mV at its worst corner, and ``compare --core`` holds the predicted Vref within
+       0.6 % of ngspice at 15 points. The dc bench of the block is not built (pending row
        prereg:spec:vout_high).
    * - DR4
      - M7 at W/L 40/1 needs 0.97 V at ss and -40 C, which leaves 70 mV under the top of the EA output window

@@ -40,14 +40,15 @@ margin is kept, and the sizer stops if the margin at ss and -40 C is under 80 mV
 ========== ========== ================================== ===================================
 D0 W/L     R2 (kOhm)  worst margin, every corner (mV)    margin at ss, -40 C (mV)
 ========== ========== ================================== ===================================
-2 / 0.5    184        91 (sf, -40 C)                     105
-4 / 0.5    213        88                                 101
-2 / 1      170        83                                 88
-2 / 2      148        77                                 79
+2 / 0.5    189        96 (sf, -40 C)                     110
+4 / 0.5    219        93                                 107
+2 / 1      175        87                                 92
+2 / 2      153        81                                 83
 ========== ========== ================================== ===================================
 
-R2 is 86.795 um of res_xhigh_po 1 um wide. The predicted Vref lies between 0.65 V (sf) and 0.745 V (fs), with a bowl
-of about 5 mV over temperature at each corner.
+The figures above are the sizer's, from ``cowlregsizer netlist`` on the tables of ``doc/reports/tables.md``.
+R2 is 89.365 um of res_xhigh_po 1 um wide. The predicted Vref lies between 0.655 V (sf) and 0.750 V (fs), with a
+bowl of about 5 mV over temperature at each corner.
 
 Start-up and run
 ----------------
@@ -102,7 +103,7 @@ Predictions beside ngspice
 EN rising at 5 us, at the five process corners and three temperatures, and reads Ib and Vref 40 us later. It fails
 on a ratio outside 0.5 to 2, on a start-up whose run signal does not rise exactly once, and on more than 0.2 uA of
 injection left after the start. The last run is committed as ``doc/reports/compare_core.md``. The worst Ib ratio was
-1.021 (fs, -40 C) and the worst Vref ratio 1.007 (ff, 85 C).
+1.021 (ss, -40 C) and the worst Vref ratio 1.006 (sf, -40 C).
 
 Known limits
 ------------

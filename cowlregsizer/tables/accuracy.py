@@ -112,9 +112,9 @@ def bias_vgs(table, point):
     """The point's VGS: at the gm/ID of its bias name on the falling side of the table's curve, moved to the
     middle of its VGS interval, so that VGS too lies off the grid.
 
-    Some curves never reach 22 /V (thick-oxide devices at 27 and 85 C), so a weak-inversion point there sits
+    Some curves never reach 22 /V (thick-oxide devices at 85 C, for one), so a weak-inversion point there sits
     where gm/ID has fallen to 95 % of its peak. The peak is taken where the device carries at least 1 nA/um,
-    because junction leakage alone raises gm/ID at the foot of some curves."""
+    because leakage alone raises gm/ID at the foot of some curves."""
     if not isinstance(point.bias, str):
         return float(point.bias)
     args = (point.corner, point.temperature, point.length, point.vsb, point.vds)

@@ -25,12 +25,13 @@ A cell or block is signed off only where `signoff run signoff/prereg.toml` print
 | Command | Writes |
 |---|---|
 | `python -m cowlregsizer tables [--plot]` | `build/tables/DEVICE.npz` for the six device types, at five corners and three temperatures, and `build/tables/report.md` |
+| `python -m cowlregsizer accuracy` (`make accuracy`) | `build/reports/tables_accuracy.md`: table lookups beside ngspice's own operating points at points off the grid |
 | `python -m cowlregsizer netlist` | `build/netlist/prereg_ea.spice` (the LVS reference), `build/benches/ea.sp`, and `build/netlist/prereg_core.spice`, sized from the tables |
 | `python -m cowlregsizer layout` | `build/gds/prereg_ea.gds` |
 | `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
 | `python -m cowlregsizer compare --core` (`make compare`) | `build/reports/compare_core.md`: Ib and Vref of the core predicted beside ngspice at five corners and three temperatures, failing on a factor of 2 |
 
-The tables are read through `cowlregsizer.tables.lookup`: a stored quantity (id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, vdsat, per um of width) or a ratio (GM_ID, ID_W, GM_GDS, FT) at a corner, temperature, L, VSB and VDS, and at a VGS or a gm/ID. A point outside a table's axes is an error, never an extrapolation. `doc/reports/tables.md` gives the points and run times of the last committed build.
+The tables are read through `cowlregsizer.tables.lookup`: a stored quantity (id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, vdsat, per um of width) or a ratio (GM_ID, ID_W, GM_GDS, FT) at a corner, temperature, L, VSB and VDS, either at one VGS or gm/ID (`look_up`) or as a whole curve against VGS (`curve`). A point outside a table's axes is an error, never an extrapolation, and so is a length that would need two model bins of the kit. `doc/tables.rst` describes the grid and the interpolation, `doc/reports/tables.md` gives the grid, points and run times of the last committed build, and `doc/reports/tables_accuracy.md` the lookups beside ngspice.
 
 The design equations are in `cowlregsizer/equations`, one function each, with the equation numbers of "Modeling and Implementation of a Self-Reference Voltage Pre-Regulator". The core, `prereg_core`, is described in `doc/prereg_core.rst`.
 
