@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, read_file
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 FAILED = re.compile(r"^Error|could not find a valid modelname", re.M)
@@ -50,10 +50,7 @@ def _vector_name(name):
 def read_raw(path):
     """Every vector of a binary raw file that holds one real plot, by name."""
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+    data = read_file(path, binary=True)
     header, marker, body = data.partition(b"Binary:\n")
     if not marker:
         raise InputError(f"{path}: not a binary raw file")

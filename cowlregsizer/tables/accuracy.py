@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError, ngspice
+from cowlregsizer import InputError, ngspice, read_file
 from cowlregsizer.netlist import render
 from cowlregsizer.tables import lookup, sweep
 
@@ -208,10 +208,7 @@ def statistics(results, quantity):
 def read_listed(path):
     """The listed misses as a set of (point key, quantity); each line ends in the error it was listed with."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+    lines = read_file(path).splitlines()
     listed = set()
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.startswith("#"):

@@ -2,7 +2,7 @@ import platform
 import re
 from pathlib import Path
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, read_file
 
 # lines of a build report that read_previous takes its figures from
 PATTERNS = {
@@ -19,10 +19,7 @@ PATTERNS = {
 def read_previous(path):
     """The figures of an earlier build report, for a table of before and after."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+    text = read_file(path)
     found = {}
     for name, pattern in PATTERNS.items():
         match = re.search(pattern, text, re.M)
