@@ -2,7 +2,7 @@ gm/ID tables
 ============
 
 Every sizing step reads its devices from gm/ID tables swept in ngspice from the kit's combined library. A table
-holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth and vdsat per um of width of one device type, at its layout finger
+holds id, gm, gds, gmb, the intrinsic capacitances cgg, cgs, cgd and cdd, the overlap capacitances cgso and cgdo, vth and vdsat per um of width of one device type, at its layout finger
 width, over corner, temperature, L, VSB, VDS and VGS. vth and vdsat of PMOS devices are stored as ngspice reports
 them, as positive magnitudes.
 
@@ -14,7 +14,7 @@ length. The instances of a device type share one drain source, and the gates and
 node, so that the deck has few nodes besides the devices. The control script steps the temperature, VSB and VDS,
 sweeps VGS in 25 mV steps for every instance at once, and writes each sweep as a binary raw file, which is read
 into the table and deleted. Lengths are never changed with ``alter``, because ngspice does not choose the model bin
-again. Each instance saves its own ten vectors on a line of its own, because ngspice drops a ``save`` line that
+again. Each instance saves its own vectors on a line of its own, because ngspice drops a ``save`` line that
 holds several hundred vectors and carries on without them.
 
 ``doc/reports/tables.md`` gives the grid, the number of points and the run time of the last committed build.

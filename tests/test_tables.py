@@ -296,7 +296,7 @@ def test_deck_loads_the_library_once_per_corner(tmp_path):
     assert f".lib {sweep.library()} ss" in text
     assert text.count("sky130_fd_pr__nfet_03v3_nvt W=10.0") == 6
     assert text.count("\nwrite ") == len(sweep.steps(plan)) == 3 * 6 * 13
-    assert max(line.count("@m.") for line in text.splitlines() if line.startswith("save")) == 10
+    assert max(line.count("@m.") for line in text.splitlines() if line.startswith("save")) == len(sweep.QUANTITIES)
     assert os.path.exists(deck.parent / ".spiceinit")
 
 

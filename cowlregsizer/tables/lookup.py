@@ -1,3 +1,5 @@
+import bisect
+import math
 import zipfile
 from pathlib import Path
 
@@ -35,9 +37,9 @@ def _bracket(axis, value, name, device):
         raise InputError(f"{device}: {name} = {value:g} is outside {low:g} to {high:g}")
     if len(axis) == 1:
         return 0, 0.0
-    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
-    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
-    return index, float(np.clip(fraction, 0.0, 1.0))
+    index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    below, above = float(axis[index]), float(axis[index + 1])
+    return index, min(max((value - below) / (above - below), 0.0), 1.0)
 
 
 def _lagrange(points, value):
@@ -59,7 +61,7 @@ def _weights(axis, value, name, device):
         return [(0, 1.0)]
     if name not in CUBIC or len(axis) < 4 or fraction in (0.0, 1.0):
         return [(index, 1 - fraction), (min(index + 1, len(axis) - 1), fraction)]
-    first = int(np.clip(index - 1, 0, len(axis) - 4))
+    first = min(max(index - 1, 0), len(axis) - 4)
     points = [float(point) for point in axis[first:first + 4]]
     return list(zip(range(first, first + 4), _lagrange(points, value)))
 
@@ -89,10 +91,10 @@ def _length_weights(axis, bins, length, device):
             return [(index, 1.0)]
     if len(nodes) > 3:
         nearest = min(range(len(nodes) - 2),
-                      key=lambda start: abs(np.log(axis[nodes[start + 1]]) - np.log(length)))
+                      key=lambda start: abs(math.log(axis[nodes[start + 1]]) - math.log(length)))
         nodes = nodes[nearest:nearest + 3]
-    points = [float(np.log(axis[index])) for index in nodes]
-    return list(zip(nodes, _lagrange(points, float(np.log(length)))))
+    points = [math.log(axis[index]) for index in nodes]
+    return list(zip(nodes, _lagrange(points, math.log(length))))
 
 
 def _vds_stencil(axis, vds, device):
@@ -100,9 +102,8 @@ def _vds_stencil(axis, vds, device):
     index, fraction = _bracket(axis, vds, "vds", device)
     if len(axis) < 4:
         raise InputError(f"{device}: the table has {len(axis)} VDS points, the lookup needs at least 4")
-    first = int(np.clip(index - 1, 0, len(axis) - 4))
-    points = [float(point) for point in axis[first:first + 4]]
-    return index, fraction, list(range(first, first + 4)), _lagrange(points, vds)
+    first = min(max(index - 1, 0), len(axis) - 4)
+    return index, fraction, list(range(first, first + 4)), _lagrange(axis[first:first + 4], vds)
 
 
 class Table:
@@ -112,6 +113,9 @@ class Table:
         self.path = Path(path)
         self.device = str(data["device"])
         self.axes = {name: np.asarray(data[name]) for name in AXES}
+
+        # plain lists for bisect, which is much quicker than numpy on one value at a time
+        self.lists = {name: [float(value) for value in self.axes[name]] for name in AXES if name != "corner"}
         self.corners = [str(corner) for corner in data["corner"]]
         self.finger_width = float(data["finger_width"])
         self.bins = [(float(low), float(high)) for low, high in np.asarray(data["bins"], dtype=float)]
@@ -123,9 +127,9 @@ class Table:
     def _nodes(self, name, corner, temperature, length, vsb, vds_nodes):
         """A quantity at the VDS nodes given, against VGS, interpolated in temperature, L and VSB."""
         corner_index = self.corners.index(corner)
-        axes = [_weights(self.axes["temperature"], temperature, "temperature", self.device),
-                _length_weights(self.axes["length"], self.bins, length, self.device),
-                _weights(self.axes["vsb"], vsb, "vsb", self.device)]
+        axes = [_weights(self.lists["temperature"], temperature, "temperature", self.device),
+                _length_weights(self.lists["length"], self.bins, length, self.device),
+                _weights(self.lists["vsb"], vsb, "vsb", self.device)]
         block = (self.logarithms if name in LOGARITHMIC else self.values)[name][corner_index]
         block = block[np.ix_(*[[index for index, _ in weights] for weights in axes], vds_nodes,
                              range(block.shape[-1]))]
@@ -137,7 +141,7 @@ class Table:
         """Stored quantities against VGS at one corner, temperature, L, VSB and VDS."""
         if corner not in self.corners:
             raise InputError(f"{self.device}: corner {corner} is not one of {', '.join(self.corners)}")
-        axis = self.axes["vds"]
+        axis = self.lists["vds"]
         index, fraction, stencil, weights = _vds_stencil(axis, vds, self.device)
         lower, upper = index, index + 1
         low, high = float(axis[lower]), float(axis[upper])
@@ -180,7 +184,7 @@ class Table:
         self._quantity_names(quantity)
         if gm_id is not None:
             vgs = self.vgs_for(gm_id, corner, temperature, length, vsb, vds)
-        index, fraction = _bracket(self.axes["vgs"], vgs, "vgs", self.device)
+        index, fraction = _bracket(self.lists["vgs"], vgs, "vgs", self.device)
         _, curve = self.curve(quantity, corner, temperature, length, vsb, vds)
         upper = min(index + 1, len(curve) - 1)
         if quantity in LOGARITHMIC or quantity == "ID_W":

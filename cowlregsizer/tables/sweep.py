@@ -13,8 +13,10 @@ from cowlregsizer import InputError, kit, ngspice, read_mapping
 from cowlregsizer.netlist import render
 
 DEVICES = Path(__file__).with_name("devices.yaml")
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
-STORED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "vth", "vdsat")
+
+# BSIM4 reports its intrinsic capacitances and the gate's overlap capacitances apart
+STORED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "vth", "vdsat")
 AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
 
 # drawn lengths lie on the manufacturing grid, so the last length of a model bin is one step under its edge
@@ -264,7 +266,7 @@ def collect(plan, folder, corner_index, arrays):
                     raise InputError(f"{path}: {vector} holds values that are not finite")
 
                 # ngspice reports vth and vdsat of a PMOS device as magnitudes already
-                if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd"):
+                if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo"):
                     value = np.abs(value) / instance["width"]
                 entry["values"][name][where] = value
         path.unlink()

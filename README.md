@@ -31,7 +31,7 @@ A cell or block is signed off only where `signoff run signoff/prereg.toml` print
 | `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
 | `python -m cowlregsizer compare --core` (`make compare`) | `build/reports/compare_core.md`: Ib and Vref of the core predicted beside ngspice at five corners and three temperatures, failing on a factor of 2 |
 
-The tables are read through `cowlregsizer.tables.lookup`: a stored quantity (id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, vdsat, per um of width) or a ratio (GM_ID, ID_W, GM_GDS, FT) at a corner, temperature, L, VSB and VDS, either at one VGS or gm/ID (`look_up`) or as a whole curve against VGS (`curve`). A point outside a table's axes is an error, never an extrapolation, and so is a length that would need two model bins of the kit. `doc/tables.rst` describes the grid and the interpolation, `doc/reports/tables.md` gives the grid, points and run times of the last committed build, and `doc/reports/tables_accuracy.md` the lookups beside ngspice.
+The tables are read through `cowlregsizer.tables.lookup`: a stored quantity (id, gm, gds, gmb, cgg, cgs, cgd, cdd, cgso, cgdo, vth, vdsat, per um of width) or a ratio (GM_ID, ID_W, GM_GDS, FT) at a corner, temperature, L, VSB and VDS, either at one VGS or gm/ID (`look_up`) or as a whole curve against VGS (`curve`). A point outside a table's axes is an error, never an extrapolation, and so is a length that would need two model bins of the kit. `doc/tables.rst` describes the grid and the interpolation, `doc/reports/tables.md` gives the grid, points and run times of the last committed build, and `doc/reports/tables_accuracy.md` the lookups beside ngspice.
 
 The design equations are in `cowlregsizer/equations`, one function each, with the equation numbers of "Modeling and Implementation of a Self-Reference Voltage Pre-Regulator". The core, `prereg_core`, is described in `doc/prereg_core.rst`.
 
