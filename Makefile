@@ -3,9 +3,9 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
-.PHONY: all tables accuracy netlist layout signoff compare test clean help
+.PHONY: all tables accuracy size netlist layout signoff compare test clean help
 
-all: tables netlist layout  ## everything that exists so far
+all: tables size netlist layout  ## everything that exists so far
 
 help:  ## this list
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -24,16 +24,21 @@ $(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowl
 accuracy: $(VENV)/.installed tables  ## table lookups beside ngspice at points off the grid
 	$(PYTHON) -m cowlregsizer --build $(BUILD) accuracy
 
-netlist: $(VENV)/.installed tables  ## cell netlists and benches
+size: $(BUILD)/prereg/sizing.json  ## size the block from its specification and the tables
+
+$(BUILD)/prereg/sizing.json: $(BUILD)/tables/.built spec/prereg.toml signoff/prereg.limits.toml $(wildcard cowlregsizer/sizing/*)
+	$(PYTHON) -m cowlregsizer --build $(BUILD) size spec/prereg.toml
+
+netlist: $(VENV)/.installed | $(BUILD)/prereg/sizing.json  ## cell netlists and benches, from the sizing
 	$(PYTHON) -m cowlregsizer --build $(BUILD) netlist
 
-layout: $(VENV)/.installed  ## cell layouts as GDS
+layout: $(VENV)/.installed | $(BUILD)/prereg/sizing.json  ## cell layouts as GDS, from the sizing
 	$(PYTHON) -m cowlregsizer --build $(BUILD) layout
 
 signoff: all  ## the whole sign-off run
 	signoff run signoff/prereg.toml
 
-compare: $(VENV)/.installed tables  ## predictions beside ngspice at every corner
+compare: $(VENV)/.installed tables | $(BUILD)/prereg/sizing.json  ## predictions beside ngspice at every corner
 	$(PYTHON) -m cowlregsizer --build $(BUILD) compare --core
 
 test: $(VENV)/.installed tables  ## pytest, on the tables just built

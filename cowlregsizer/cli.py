@@ -5,23 +5,38 @@ from pathlib import Path
 from cowlregsizer import InputError
 
 
-def netlist(arguments):
-    from cowlregsizer.netlist import write_prereg_core, write_prereg_ea
-    from cowlregsizer.sizing import prereg_core, prereg_ea
+def sizing_path(arguments):
+    return Path(arguments.build) / "prereg" / "sizing.json"
+
+
+def size(arguments):
+    from cowlregsizer.sizing import prereg, prereg_ea
     from cowlregsizer.tables import lookup
-    for path in write_prereg_ea(prereg_ea.load(arguments.sizes), arguments.build):
+    spec = prereg.load_spec(arguments.spec)
+    choices = prereg.load_choices(arguments.choices)
+    tables = {device: lookup.load_device(device, Path(arguments.build) / "tables") for device in prereg.TABLES}
+    block, checks = prereg.size(spec, choices, tables, prereg_ea.load(arguments.sizes))
+    for line in prereg.summary(block, checks):
+        print(line)
+    print(f"wrote {prereg.write(block, checks, sizing_path(arguments))}")
+
+
+def netlist(arguments):
+    from cowlregsizer.netlist import write_prereg, write_prereg_core, write_prereg_ea
+    from cowlregsizer.sizing import prereg
+    sizing = prereg.read_sizing(sizing_path(arguments))
+    for path in write_prereg_ea(sizing.ea, arguments.build):
         print(f"wrote {path}")
-    tables = {device: lookup.load_device(device, Path(arguments.build) / "tables")
-              for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
-    core = prereg_core.load()
-    prereg_core.size(core, tables)
-    print(f"wrote {write_prereg_core(core, arguments.build)}")
+    print(f"wrote {write_prereg_core(sizing.core, arguments.build)}")
+    for path in write_prereg(sizing, arguments.build):
+        print(f"wrote {path}")
 
 
 def layout(arguments):
     from cowlregsizer.layout.prereg_ea import build
-    from cowlregsizer.sizing import prereg_ea
-    path = build(prereg_ea.load(arguments.sizes), Path(arguments.build) / "gds" / "prereg_ea.gds")
+    from cowlregsizer.sizing import prereg
+    sizing = prereg.read_sizing(sizing_path(arguments))
+    path = build(sizing.ea, Path(arguments.build) / "gds" / "prereg_ea.gds")
     print(f"wrote {path}")
 
 
@@ -94,13 +109,19 @@ def compare(arguments):
 
 
 def main(argv=None):
+    from cowlregsizer.sizing.prereg import DEFAULTS as PREREG_CHOICES
     from cowlregsizer.sizing.prereg_ea import DEFAULTS
     parser = argparse.ArgumentParser(prog="cowlregsizer")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     parser.add_argument("--sizes", default=DEFAULTS, help="prereg_ea sizes (default: the packaged defaults)")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("netlist", help="render the cell netlists and benches").set_defaults(run=netlist)
-    commands.add_parser("layout", help="generate the cell layouts").set_defaults(run=layout)
+    sizer = commands.add_parser("size", help="size the block from its specification and the tables")
+    sizer.add_argument("spec", help="the block's specification, such as spec/prereg.toml")
+    sizer.add_argument("--choices", default=PREREG_CHOICES, help="hand sizes and candidates (default: packaged)")
+    sizer.set_defaults(run=size)
+    commands.add_parser("netlist", help="render the cell netlists and benches from the sizing").set_defaults(
+        run=netlist)
+    commands.add_parser("layout", help="generate the cell layouts from the sizing").set_defaults(run=layout)
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables at every corner")
     sweep.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
     sweep.add_argument("--plot", action="store_true", help="also write PNG plots at tt")

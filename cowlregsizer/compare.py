@@ -6,6 +6,7 @@ from pathlib import Path
 from cowlregsizer import InputError, ngspice
 from cowlregsizer.netlist import render, write_prereg_core
 from cowlregsizer.sizing import prereg_core
+from cowlregsizer.sizing.prereg import read_sizing
 from cowlregsizer.tables import lookup, sweep
 
 LOW, HIGH = 0.5, 2.0
@@ -65,8 +66,7 @@ def core_rows(build, workers, report=print):
     """Ib and Vref predicted beside ngspice, with the core started from zero on an ideal rail."""
     build = Path(build)
     tables = {device: lookup.load_device(device, build / "tables") for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
-    core = prereg_core.load()
-    prereg_core.size(core, tables)
+    core = read_sizing(build / "prereg" / "sizing.json").core
     netlist = write_prereg_core(core, build).resolve()
 
     folder = build / "compare" / "core"

@@ -140,3 +140,4 @@ def detector_threshold(vin, vsg20, rth, share):
 def hold_delay(capacitance, vin, v_switch, leak):
     """Time for the leak current to bring the hold node from VIN down to the inverter's switching point"""
     return capacitance * (vin - v_switch) / leak
+

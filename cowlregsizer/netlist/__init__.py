@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from cowlregsizer.sizing.prereg_core import xhigh_resistance
+
 TEMPLATES = Path(__file__).with_name("templates")
 
 environment = jinja2.Environment(
@@ -37,3 +39,25 @@ def write_prereg_core(core, build, templates=None):
     return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", templates, devices=core.devices,
                   resistors=core.resistors, capacitors=core.capacitors, d0=core.d0,
                   r2_width=core.reference["r2_width"], r2_length=core.r2_length)
+
+
+def write_prereg(sizing, build):
+    """The block's schematic (prereg_core and prereg; prereg_ea is a cell of its own) and its dc bench."""
+    build = Path(build)
+    core = environment.get_template("prereg_core.spice.j2").render(
+        devices=sizing.core.devices, resistors=sizing.core.resistors, capacitors=sizing.core.capacitors,
+        d0=sizing.core.d0, r2_width=sizing.core.reference["r2_width"], r2_length=sizing.core.r2_length)
+    block = environment.get_template("prereg.spice.j2").render(
+        devices=sizing.devices, resistors=sizing.resistors, trim_bits=sizing.trim_bits,
+        cc=sizing.capacitors["CC"])
+    schematic = build / "prereg" / "prereg.spice"
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(core + "\n" + block)
+    data = sizing.data
+    floor = min(entry["ib"] * xhigh_resistance(sizing.core.resistors["RS"]["width"],
+                                               sizing.core.resistors["RS"]["length"], entry["sheet"])
+                for entry in data["corners"] + data["grid"])
+    bench = render("dc.sp.j2", build / "benches" / "dc.sp", bits=sizing.trim_bits, vout=data["vout"],
+                   trim_temperature=data["trim_temperature"], middle=2 ** (sizing.trim_bits - 1),
+                   loads=data["loads"], vins=data["vins"], line_load=data["line_load"], core_floor=floor / 2)
+    return schematic, bench

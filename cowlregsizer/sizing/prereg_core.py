@@ -60,13 +60,13 @@ def load(path=DEFAULTS):
                 data["resistors"], data["reference"], data["capacitors"])
 
 
-def xhigh_resistance(width, length):
+def xhigh_resistance(width, length, sheet=XHIGH_SHEET):
     """res_xhigh_po by the kit's scalable model: two heads and the body, at low voltage."""
     effective_width = width - 0.056
     if width < 0.69:
         effective_width -= 0.0672 * (0.69 - width)
     head = XHIGH_HEAD / (effective_width + 1.41)
-    return 2 * head + XHIGH_SHEET * (length - 0.0592) / effective_width
+    return 2 * head + sheet * (length - 0.0592) / effective_width
 
 
 def xhigh_length(width, resistance, step=0.005):
@@ -78,7 +78,7 @@ def xhigh_length(width, resistance, step=0.005):
     return round((body + 0.0592) / step) * step
 
 
-def _current_vgs(table, current_per_width, corner, temperature, length, vds, vsb=0.0):
+def current_vgs(table, current_per_width, corner, temperature, length, vds, vsb=0.0):
     """VGS at which a device carries a current per um, read from the table's curve in log(id)."""
     vgs, currents = table.curve("id", corner, temperature, length, vsb, vds)
     currents = np.log(np.maximum(currents, 1e-30))
@@ -93,7 +93,7 @@ def diode_vgs(table, device, current, corner, temperature):
     """VGS of a diode-connected device, whose VDS equals its VGS."""
     vds = 0.5
     for _ in range(6):
-        vgs = _current_vgs(table, current / (device.width * device.count), corner, temperature, device.length,
+        vgs = current_vgs(table, current / (device.width * device.count), corner, temperature, device.length,
                            vds)
         vds = min(max(vgs, float(table.axes["vds"][0])), float(table.axes["vds"][-1]))
     return vgs
@@ -108,11 +108,11 @@ def current(table, device, vgs, vds, vsb, corner, temperature):
     return table.look_up("id", corner, temperature, device.length, vsb, vds, vgs=vgs) * device.width * device.count
 
 
-def core_point(core, tables, ib, corner, temperature):
+def core_point(core, tables, ib, corner, temperature, sheet=XHIGH_SHEET):
     """Currents and voltages of the beta multiplier when M9 and M10 carry ib."""
     nfet, pfet = tables["nfet_01v8_lvt"], tables["pfet_01v8_lvt"]
     devices = core.devices
-    rs = xhigh_resistance(core.resistors["RS"]["width"], core.resistors["RS"]["length"])
+    rs = xhigh_resistance(core.resistors["RS"]["width"], core.resistors["RS"]["length"], sheet)
     vsg9 = diode_vgs(pfet, devices["M9"], ib, corner, temperature)
 
     # M8 copies M9 at another drain voltage
@@ -128,12 +128,12 @@ def core_point(core, tables, ib, corner, temperature):
     return {"i10": i10, "i8": i8, "vsg9": vsg9, "vgs11": vgs11, "rs": rs}
 
 
-def solve_bias(core, tables, corner, temperature):
+def solve_bias(core, tables, corner, temperature, sheet=XHIGH_SHEET):
     """Ib at which M10, K1 times M11 over Rs, carries the current of M9: the beta multiplier's operating point."""
     low, high = 3e-8, 5e-6
 
     def excess(ib):
-        return core_point(core, tables, ib, corner, temperature)["i10"] - ib
+        return core_point(core, tables, ib, corner, temperature, sheet)["i10"] - ib
 
     if excess(low) <= 0 or excess(high) >= 0:
         raise InputError(f"prereg_core: no operating point of the beta multiplier between {low:g} and {high:g} A "
@@ -193,8 +193,8 @@ def ea_window(tables, ea_sizes, corner, temperature, vdd, headroom):
     nfet, pfet = tables["nfet_01v8_lvt"], tables["pfet_01v8_lvt"]
     half = ea_sizes.tail_current / 2
     pair, mirror = ea_sizes.devices["M1"], ea_sizes.devices["M3"]
-    vgs1 = _current_vgs(nfet, half / pair.width, corner, temperature, pair.length, 0.3)
-    vsg3 = _current_vgs(pfet, half / mirror.width, corner, temperature, mirror.length, 0.6)
+    vgs1 = current_vgs(nfet, half / pair.width, corner, temperature, pair.length, 0.3)
+    vsg3 = current_vgs(pfet, half / mirror.width, corner, temperature, mirror.length, 0.6)
     return vgs1 + headroom, vdd - vsg3 + vgs1 - headroom
 
 
@@ -248,13 +248,15 @@ def size(core, tables, ea_sizes=None):
     return chosen
 
 
-def predict(core, tables, corner, temperature):
-    """Ib from the tables and by the square law, and Vref, at one corner and temperature."""
+def predict(core, tables, corner, temperature, sheet=XHIGH_SHEET):
+    """Ib from the tables and by the square law, Vref and M8's current, at one corner, temperature and sheet
+    resistance of res_xhigh_po."""
     if core.d0 is None:
         raise InputError("prereg_core: D0 and R2 are not chosen yet")
-    ib = solve_bias(core, tables, corner, temperature)
-    vsg9 = core_point(core, tables, ib, corner, temperature)["vsg9"]
-    r2 = xhigh_resistance(core.reference["r2_width"], core.r2_length)
-    vref, iref = reference_voltage(core, tables, ib, vsg9, core.d0, r2, corner, temperature)
+    ib = solve_bias(core, tables, corner, temperature, sheet)
+    point = core_point(core, tables, ib, corner, temperature, sheet)
+    r2 = xhigh_resistance(core.reference["r2_width"], core.r2_length, sheet)
+    vref, iref = reference_voltage(core, tables, ib, point["vsg9"], core.d0, r2, corner, temperature)
     return {"ib": ib, "ib_square_law": square_law_bias(core, tables, corner, temperature), "vref": vref,
-            "iref": iref}
+            "iref": iref, "i8": point["i8"], "vsg9": point["vsg9"], "vgs11": point["vgs11"], "rs": point["rs"],
+            "r2": r2}
