@@ -42,21 +42,25 @@ First review
        input range at ss and -40 C.
      - The sizer chooses D0 (W2/L0.5) and R2 (189 kOhm) so that Vref keeps 110 mV inside the input range at
        ss and -40 C and 96 mV at its worst corner, and ``compare --core`` holds the predicted Vref within
-       0.6 % of ngspice at 15 points. The dc bench of the block is not built (pending row
-       prereg:spec:vout_high).
+       0.6 % of ngspice at 15 points. The dc bench trims at 27 C and holds VOUT within 1.202 to 1.215 V over
+       load and VIN at every corner on the schematic (``doc/prereg.rst``). The extracted rows wait for the
+       block's layout (pending row prereg:spec:vout_high).
    * - DR4
      - M7 at W/L 40/1 needs 0.97 V at ss and -40 C, which leaves 70 mV under the top of the EA output window
        against a 100 mV rule.
      - Degrades margin
      - M7 is W/L 40/0.5 or at a lower current density, and its window margin is held at 100 mV.
-     - Not covered yet, because the sizer's window check is not built (pending row cowlregsizer:sizing).
+     - The sizer's window check at every corner, VIN and load (M7 of W30/L0.5 leaves 109 mV at fs_cold), and
+       ``test_check_just_past_its_target`` in ``tests/test_prereg.py`` at 99 and 101 mV.
    * - DR5
      - A transmission-gate trim tree between the tap and M1 adds a pole at 3 to 7 MHz, and the phase margin
        falls to 42 degrees.
      - Blocks phase_margin
      - M1 takes a fixed tap. The trim shorts segments at the foot of R1 with LVT NMOS switches. The loop model
        keeps the tap pole and the gate capacitance of MN.
-     - Not covered yet (pending row prereg:spec:phase_margin).
+     - The block is built this way, and the sizer's small-signal loop model (with the tap, MN's gate and the
+       EA's supply from VOUT) sets Cc for 55 degrees at every corner, load and capacitance. The loop bench is
+       not built yet (pending row prereg:spec:phase_margin).
    * - DR6
      - While the core is off, a floating EA output lets Cc park VOUT at 0.3 to 0.6 V, below what the core needs
        to start.
@@ -80,7 +84,9 @@ First review
      - At ss, 85 C, low resistance and VIN 3.6 V the quiescent current is about 26.5 uA, not 25 uA.
      - Degrades margin
      - The sizer holds the quiescent current at 27 uA or less at that corner.
-     - Not covered yet (pending row prereg:spec:quiescent_current).
+     - The sizer predicts 25.8 uA at ss_hot and VIN 3.6 V and chooses M6 at five times M5 for it; the dc bench
+       reads 26.2 uA there on the schematic. The extracted row waits for the block's layout (pending row
+       prereg:spec:quiescent_current).
    * - DR10
      - A load step in 100 ns dips VOUT to 0.87 to 0.95 V and peaks at 1.45 to 1.53 V, and a 5 V cascode in the
        domain crossing loses its bias.

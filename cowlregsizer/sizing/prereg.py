@@ -22,7 +22,7 @@ XHIGH_TNOM = 25.0
 # the poly of res_xhigh_po over field oxide, F per um2 (the kit's parasitic cap_p2ps)
 POLY_AREA_CAP = 1.06e-16
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SPICE_SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
 
 
 class SizingError(InputError):
@@ -72,12 +72,19 @@ class Choices:
 
 def spice_number(text, source):
     """A number with an optional SPICE scale suffix (100u, 20p, 5m)."""
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(meg|[fpnumk])?\s*", str(text), re.I)
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+)\s*(meg|[fpnumk])?\s*", str(text), re.I)
+    if not match:
+        try:
+            return float(text)
+        except ValueError:
+            raise InputError(f"{source}: {text!r} is not a number") from None
+
+    # the scale joins the mantissa as an exponent, so that 100u reads as 1e-4 exactly
+    exponent = SPICE_SCALE[match.group(2).lower()] if match.group(2) else 0
     try:
-        value = float(match.group(1))
-    except (AttributeError, ValueError):
+        return float(f"{match.group(1)}e{exponent}")
+    except ValueError:
         raise InputError(f"{source}: {text!r} is not a number") from None
-    return value * SPICE_SCALE[match.group(2).lower()] if match.group(2) else value
 
 
 def _toml(path):
@@ -749,8 +756,8 @@ def predictions(block, corner, vins):
                "vout": core["vref"] * block.divider.gain(code), "by_vin": []}
     hertz = 1 / (2 * math.pi)
     for vin in vins:
-        loop = small_signal(block, corner, vin, spec.loads[0], spec.capacitances[0])
-        split = compensated(loop, cc)
+        small = small_signal(block, corner, vin, spec.loads[0], spec.capacitances[0])
+        split = compensated(small, cc)
         margins = []
         for load in spec.loads:
             for capacitance in spec.capacitances:
@@ -759,9 +766,9 @@ def predictions(block, corner, vins):
                 margins.append({"load": load, "capacitance": capacitance, "phase_margin": result["phase_margin"],
                                 "crossover_hz": result["crossover"], "output_pole_hz": point["poles"]["output"] * hertz})
         figures["by_vin"].append({
-            "vin": vin, "ea_gain": loop["ea_gain"], "buffer_gain": loop["buffer_gain"],
-            "follower_gain": loop["follower_gain"], "beta1": loop["beta1"],
-            "poles_hz": {name: value * hertz for name, value in dict(loop["poles"], **split["poles"]).items()},
+            "vin": vin, "ea_gain": small["ea_gain"], "buffer_gain": small["buffer_gain"],
+            "follower_gain": small["follower_gain"], "beta1": small["beta1"], "gm1": small["gm1"], "gm7": small["gm7"],
+            "poles_hz": {name: value * hertz for name, value in dict(small["poles"], **split["poles"]).items()},
             "zero_hz": split["zero"] * hertz, "margins": margins,
             "iq": {f"{load:g}": operating_point(block, corner, vin, load)["iq"] for load in spec.loads},
             "iq_with_slope": {f"{load:g}": operating_point(block, corner, vin, load, True)["iq"]

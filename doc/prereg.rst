@@ -1,0 +1,158 @@
+prereg: self-referenced pre-regulator
+=====================================
+
+The pre-regulator makes the 1.2 V rail VOUT from VIN (2.2 to 3.6 V). Its bias core (``prereg_core``) and error
+amplifier (``prereg_ea``) run from VOUT. The EA compares the divider's tap with the core's reference and drives a
+buffer on VIN (M5, M6, M7 and R3), which drives the gate of the native source follower MN from VIN to VOUT. Cc
+splits the EA and buffer poles. A binary trim at the foot of the divider sets VOUT once, in production at 27 C.
+
+The start-up hold of the plan (series switch of M7, replica, switched pull-ups) is not built yet. The block runs
+without it, so its benches start from an operating point near the regulating one.
+
+Ports
+-----
+
+========= ========= ====== ===================================================================================
+Port      Direction Domain Function
+========= ========= ====== ===================================================================================
+VIN       supply    VIN    2.2 to 3.6 V
+VOUT      output    VOUT   the regulated rail, which also feeds the core and the EA
+VSNS      input     VOUT   top of the divider, joined to VOUT at the load (the loop bench breaks the loop here)
+EN        input     VIN    high enables the block
+TRIM0..4  input     VOUT   trim code, TRIM4 the most significant bit; a high bit shorts its segment
+VSS       ground           substrate and return
+========= ========= ====== ===================================================================================
+
+Circuit
+-------
+
+The sizes below are those of ``build/prereg/sizing.json``, written by ``cowlregsizer size spec/prereg.toml`` on the
+tables of ``doc/reports/tables.md``. Devices repeated in count are separate instances.
+
+======= ==================== ============================ =====================================================
+Device  Type                 Size                         Function
+======= ==================== ============================ =====================================================
+MN      nfet_03v3_nvt        3 x W50/L0.6                 pass device, a follower from VIN to VOUT
+M7      nfet_g5v0d10v5       6 x W5/L0.5                  buffer, common source, gate on the EA output
+M5      pfet_g5v0d10v5       W5/L2                        diode, carries Ib from the core's M13
+M6      pfet_g5v0d10v5       5 x W5/L2                    pull-up of the gate of MN, five times M5
+MC      nfet_05v0_nvt        W10/L2                       native cascode of the domain crossing, gate on VOUT
+R3      res_xhigh_po         W0.35/L135.6, 1.0 MOhm       pull-up of the gate of MN
+Cc      cap_mim_m3_1         44 x 44 um, 3.90 pF          from the EA output (top plate) to the gate of MN
+R0      res_xhigh_po         W1/L113.8, 241.2 kOhm        VSNS to the tap at M1
+R1      res_xhigh_po         W1/L116.7, 247.2 kOhm        the tap to the trim segments
+RT0..4  res_xhigh_po         7.44 kOhm times 1 to 16      binary trim segments, RT4 on top
+MTR0..4 nfet_01v8_lvt        W4/L0.5                      trim switches, each across its segment
+MEN     nfet_g5v0d10v5       W5/L0.5                      opens the foot of the divider when EN is low
+MS3,MS6 pfet_g5v0d10v5       W5/L0.5                      open R3 and M6 when EN is low
+MGD     nfet_g5v0d10v5       W5/L0.5                      holds the gate of MN at VSS when EN is low
+======= ==================== ============================ =====================================================
+
+Sizing
+------
+
+``cowlregsizer size spec/prereg.toml`` reads the corners, loads, capacitances, VIN range and VOUT band from the
+locked specification (``signoff/prereg.limits.toml``), its own targets from ``spec/prereg.toml`` and the hand
+choices and candidate counts from ``cowlregsizer/sizing/prereg.yaml``. It sizes from the output back, and every
+check that fails stops it with one line naming the check, the corner and the margin.
+
+#. The core is sized as ``doc/prereg_core.rst`` describes, and Ib and Vref are solved from the tables at every
+   process corner, temperature and sheet resistance of res_xhigh_po (1700, 2000 and 2300 Ohm per square, from
+   the kit's parameter files).
+#. Mismatch. One sigma of untrimmed VOUT is estimated from the kit's Pelgrom coefficients: the reference current
+   (M14 against M9), the beta multiplier (M8, M9, M10, M11 and Rs), D0, R2, the EA's offset and the divider. It
+   comes to 22.8 to 24.8 mV, so 3 sigma is 74.5 mV at worst.
+#. Divider and trim. R0 and R1 carry 2 uA at the middle code. The five binary segments are chosen so that code 0
+   brings the highest untrimmed VOUT at 27 C (fs with high resistance) plus 3 sigma down to 1.20 V, and code 31
+   brings the lowest (sf) less 3 sigma up to it. The trim covers that range and no more. Its segment is
+   7.44 kOhm.
+#. MN. The fewest instances whose gate, at 5 mA and VIN of 2.2 V, leaves M6 0.3 V under VIN. Three leave
+   0.345 V at fs_hot.
+#. M6. The largest ratio to M5 whose quiescent current, at its worst corner and VIN, is at most 27 uA. Five
+   times M5 gives 25.8 uA at ss_hot and VIN 3.6 V (DR9).
+#. M7. The count whose VGS lies furthest inside the EA output window (M2 and M4 saturated with VOUT at 1.14 V).
+   Six units leave 109 mV at fs_cold against 100 mV (DR4).
+#. Domain crossing. With VOUT at 0.5 V, the native cascode still leaves M13 0.21 V of drain (fs_cold).
+#. Cc. The smallest square Cc, in steps of 0.5 um on its side, with a phase margin of 55 degrees at every corner,
+   VIN, load and capacitance of the specification. The margin is that of a small-signal model of the block built
+   from the tables: the EA with its mirror and tail, the core's beta multiplier, reference branch and tail bias on
+   VOUT, the buffer, MN with its bootstrapped gate capacitance, the divider tap and the load. It is read as the
+   loop bench will read it, by a probe between VOUT and VSNS, so that VOUT's own paths into the EA through its
+   supply, VREF and VBN are in it. The worst case is ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, at 55.3 degrees.
+
+At tt, 27 C, VIN 2.2 V, 0.1 mA and 20 pF the sizer's loop has an EA gain of 92, a buffer gain of 23 and a
+follower gain of 0.85, with beta1 of 0.58. Its uncompensated poles lie at 0.88 MHz (EA), 12 MHz (buffer),
+23 MHz (output), 3.7 MHz (tap) and 3.3 MHz (the EA's mirror). Cc moves them to 404 Hz and 158 MHz, with its
+right-half-plane zero at 4.1 MHz, and the crossover lies at 0.42 MHz.
+
+The model was compared once with ngspice during design, outside CI, on a first draft of the schematic (MN of
+four units, M6 of eight, M7 of eight, Cc of 2.47 pF) with a series probe between VOUT and VSNS: at tt, 27 C and
+fs, 85 C, over both VIN, loads and capacitances, its crossover was 3 to 10 % above ngspice's and its phase
+margin within 2 degrees of it. Without the core's paths through VOUT the model had read the margin 9 to 10
+degrees high, and without the gates' overlap capacitances 6 to 9 degrees high. The loop bench, which will hold
+the phase margin row, is not built yet.
+
+Predictions beside the dc bench
+-------------------------------
+
+The dc bench (``build/benches/dc.sp``) searches the trim code at 27 C in the corner's process and sample, sweeping
+the code up and down from the middle code, goes back to the corner's temperature, and prints VOUT over the loads
+at the run's VIN, the line regulation at 1 mA from 2.2 to 3.6 V, the quiescent current (VIN current less the load,
+the greater of the two loads), the untrimmed VOUT at the middle code less 1.20 V, and the code. It fails where the
+voltage across Rs, and so the core current, is under half its lowest predicted value at any point it reads.
+
+The figures below are from ``signoff run signoff/prereg.toml`` on the schematic (the block has no layout yet) and
+from the sizing above. The sizer predicts the trimmed VOUT at the light load and the quiescent current at the
+corner's VIN.
+
+=========== ===== ================= ================== =============== ========= ============= ===============
+Corner      VIN   Trim code, bench  VOUT, bench (V)    VOUT, sizer (V) Load reg  Line reg      Iq, bench /
+            (V)   / sizer                                              (mV)      (mV/V)        sizer (uA)
+=========== ===== ================= ================== =============== ========= ============= ===============
+tt          2.2   20 / 19           1.2020 to 1.2024   1.1993          0.35      0.53          17.06 / 17.52
+tt          3.6   20 / 19           1.2028 to 1.2031   1.1993          0.26      0.53          20.30 / 19.92
+ss_cold     2.2   15 / 14           1.2111 to 1.2114   1.2049          0.28      0.51          16.38 / 17.37
+ss_cold     3.6   15 / 14           1.2119 to 1.2121   1.2049          0.22      0.51          20.36 / 20.19
+ss_hot      2.2   15 / 14           1.2065 to 1.2069   1.2064          0.40      0.67          22.06 / 22.97
+ss_hot      3.6   15 / 14           1.2075 to 1.2078   1.2064          0.32      0.67          26.20 / 25.80
+ff_cold     2.2   24 / 23           1.2121 to 1.2124   1.2071          0.30      0.44          13.18 / 13.42
+ff_cold     3.6   24 / 23           1.2128 to 1.2130   1.2071          0.21      0.44          16.30 / 15.51
+ff_hot      2.2   24 / 23           1.2061 to 1.2066   1.2076          0.46      0.59          17.64 / 17.65
+ff_hot      3.6   24 / 23           1.2070 to 1.2074   1.2076          0.34      0.59          20.45 / 19.74
+sf_cold     2.2   26 / 25           1.2139 to 1.2142   1.2052          0.31      0.50          14.44 / 15.01
+sf_cold     3.6   26 / 25           1.2146 to 1.2149   1.2052          0.22      0.50          17.90 / 17.40
+sf_hot      2.2   26 / 25           1.2070 to 1.2075   1.2041          0.48      0.68          19.37 / 19.78
+sf_hot      3.6   26 / 25           1.2080 to 1.2084   1.2041          0.35      0.68          22.60 / 22.18
+fs_cold     2.2   13 / 12           1.2136 to 1.2139   1.2101          0.29      0.45          14.63 / 15.19
+fs_cold     3.6   13 / 12           1.2143 to 1.2145   1.2101          0.22      0.45          18.00 / 17.59
+fs_hot      2.2   13 / 12           1.2119 to 1.2123   1.2157          0.40      0.57          19.80 / 20.09
+fs_hot      3.6   13 / 12           1.2128 to 1.2131   1.2157          0.30      0.57          22.99 / 22.49
+=========== ===== ================= ================== =============== ========= ============= ===============
+
+The bench finds a code one above the sizer's at every corner, because the tables put Vref about 0.5 % above
+ngspice (``doc/reports/compare_core.md``). At tt and 27 C, ``test_predictions_beside_the_dc_bench_at_tt`` runs
+the bench and prints the sizer's untrimmed VOUT at the middle code (1.168 V) beside the bench's (1.158 V) and its
+quiescent current (18.90 uA) beside the bench's (18.88 uA), and fails outside a ratio of 0.5 to 2.
+
+Over 40 mismatch samples at tt the untrimmed VOUT at the middle code has a sigma of 35.7 mV, 1.5 times the
+sizer's 23.6 mV, and the stretch row vout_spread, which reads the mean plus 3 sigma of that error against
+30 mV, is missed at 71 mV. The trim brings every sample to within 6.5 mV of 1.20 V at 27 C.
+
+The resistor slope
+------------------
+
+signoff's library gives res_xhigh_po no temperature slope. ``sizing.json`` also predicts Ib and the quiescent
+current with the older library's slope: at tt, Ib is 10.5 % lower at -40 C and 8.4 % higher at 85 C than signoff
+simulates. Vref follows the ratio R2 / Rs and moves only through D0's share, by -5.0 mV at -40 C and +4.5 mV at
+85 C, about 9 mV of VOUT, which the margin to the VOUT rows holds.
+
+Known limits
+------------
+
+- The block has DC solutions other than the regulating one. A lone ``op`` at the middle code once landed with
+  VOUT at 0.84 V and Vref at a non-physical value at fs_hot, so the bench steps the code, the load and VIN by DC
+  sweeps that start from the regulating solution, with node sets on the core, the EA and the buffer.
+- The fault m11_w_doubled (a second M11 in parallel) lowers Vref by about 13 %. The trim, sized for the process,
+  resistor corners and mismatch alone, absorbs that at tt, but not at sf, where VOUT falls to 1.10 V and
+  vout_low fails.
+- The sizer takes about 30 s, mostly in solving the core from the tables at 43 corners and temperatures.
