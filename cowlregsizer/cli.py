@@ -56,7 +56,8 @@ def tables(arguments):
     result["ngspice_version"] = sweep.ngspice_version()
     command = "cowlregsizer tables" + (f" --report {arguments.report}" if arguments.report else "")
     text = report.markdown(result, command, previous)
-    for path in [Path(arguments.build) / "tables" / "report.md"] + ([Path(arguments.report)] if arguments.report else []):
+    paths = [Path(arguments.build) / "tables" / "report.md"] + ([Path(arguments.report)] if arguments.report else [])
+    for path in paths:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"wrote {path}")

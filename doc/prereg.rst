@@ -98,8 +98,10 @@ Predictions beside the dc bench
 The dc bench (``build/benches/dc.sp``) searches the trim code at 27 C in the corner's process and sample, sweeping
 the code up and down from the middle code, goes back to the corner's temperature, and prints VOUT over the loads
 at the run's VIN, the line regulation at 1 mA from 2.2 to 3.6 V, the quiescent current (VIN current less the load,
-the greater of the two loads), the untrimmed VOUT at the middle code less 1.20 V, and the code. It fails where the
-voltage across Rs, and so the core current, is under half its lowest predicted value at any point it reads.
+the greater of the two loads), the untrimmed VOUT at the middle code less 1.20 V, the code, and the least voltage
+across Rs that it read (core_drop, in mV). It fails where that voltage, and so the core current, is under half its
+lowest predicted value at any point it reads; ``test_dc_bench_fails_on_a_core_just_under_its_floor`` sets the
+floor 1 % above and 1 % under the drop it reads at tt.
 
 The figures below are from ``signoff run signoff/prereg.toml`` on the schematic (the block has no layout yet) and
 from the sizing above. The sizer predicts the trimmed VOUT at the light load and the quiescent current at the

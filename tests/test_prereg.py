@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -174,16 +175,20 @@ def test_every_corner_and_condition_is_predicted(sizing):
                for margin in item["margins"]) >= 55.0
 
 
-def dc_bench(folder, corner="tt", temperature=27.0, vin=3.0):
-    """The dc bench at one corner, with the kit's library and the block's netlists in place of signoff's."""
+def dc_bench(folder, corner="tt", temperature=27.0, vin=3.0, floor=None):
+    """The dc bench at one corner, with the kit's library and the block's netlists in place of signoff's, and
+    another floor of the core's drop across Rs where one is given."""
     ngspice.prepare(folder)
     bench = (ROOT / "build" / "benches" / "dc.sp").read_text().split("\n", 1)[1]
+    if floor is not None:
+        bench, count = re.subn(r"if drop < [0-9.e-]+\n", f"if drop < {floor:.6g}\n", bench)
+        assert count == 3
     deck = folder / "dc.sp"
     deck.write_text(f"dc bench at {corner}\n.lib {sweep.library()} {corner}\n.temp {temperature}\n.param vdd={vin}\n"
                     f".include {ROOT / 'build' / 'netlist' / 'prereg_ea.spice'}\n"
                     f".include {ROOT / 'build' / 'prereg' / 'prereg.spice'}\n" + bench)
     output = ngspice.run(deck, 300)
-    return compare.parse_figures(output, ("vout_min", "vout_max", "iq", "vout_raw", "trim_code"), deck)
+    return compare.parse_figures(output, ("vout_min", "vout_max", "iq", "vout_raw", "trim_code", "core_drop"), deck)
 
 
 def test_predictions_beside_the_dc_bench_at_tt(sizing, tmp_path):
@@ -199,3 +204,14 @@ def test_predictions_beside_the_dc_bench_at_tt(sizing, tmp_path):
               f"ratio {row['ratio']:.4f}")
     assert not compare.ratio_failures(table)
     assert abs(figures["trim_code"] - tt["trim_code"]) <= 2
+
+
+def test_dc_bench_fails_on_a_core_just_under_its_floor(tmp_path):
+    # the bench's check against the core's drop across Rs, with its floor set just above and just under the least
+    # drop that the bench reads at tt
+    drop = dc_bench(tmp_path / "as_built")["core_drop"] * 1e-3
+    with pytest.raises(InputError, match="ngspice failed"):
+        dc_bench(tmp_path / "above", floor=drop * 1.01)
+    assert dc_bench(tmp_path / "under", floor=drop * 0.99)["core_drop"] == pytest.approx(drop * 1e3)
+    log = (tmp_path / "above" / "dc.log").read_text()
+    assert "Error: the core current is under half its design value" in log

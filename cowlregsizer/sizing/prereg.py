@@ -764,7 +764,8 @@ def predictions(block, corner, vins):
                 point = small_signal(block, corner, vin, load, capacitance)
                 result = compensated(point, cc)
                 margins.append({"load": load, "capacitance": capacitance, "phase_margin": result["phase_margin"],
-                                "crossover_hz": result["crossover"], "output_pole_hz": point["poles"]["output"] * hertz})
+                                "crossover_hz": result["crossover"],
+                                "output_pole_hz": point["poles"]["output"] * hertz})
         figures["by_vin"].append({
             "vin": vin, "ea_gain": small["ea_gain"], "buffer_gain": small["buffer_gain"],
             "follower_gain": small["follower_gain"], "beta1": small["beta1"], "gm1": small["gm1"], "gm7": small["gm7"],
@@ -803,7 +804,8 @@ def write(block, checks, path):
                  "resistors": core.resistors, "capacitors": core.capacitors, "reference": core.reference,
                  "d0": asdict(core.d0), "r2_length": core.r2_length},
         "ea": {"tail_current": block.ea.tail_current, "common_mode": block.ea.common_mode,
-               "supply": block.ea.supply, "devices": {name: asdict(device) for name, device in block.ea.devices.items()}},
+               "supply": block.ea.supply,
+               "devices": {name: asdict(device) for name, device in block.ea.devices.items()}},
         "checks": {name: worst(rows, CHECKS[name][0], CHECKS[name][1]) for name, rows in checks.items()},
         "summary": summary(block, checks),
         "corners": [predictions(block, corner, spec.vins) for corner in spec.corners],

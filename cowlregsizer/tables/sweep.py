@@ -160,12 +160,14 @@ def check_lengths(device, bins):
         left_out = any(abs(low - left[0]) < 1e-9 and abs(high - left[1]) < 1e-9 for left in device.left_out)
         if left_out:
             if inside:
-                raise InputError(f"{device.name}: the bin {low:g} to {high:g} um is left out but holds L = {inside[0]:g} um")
+                raise InputError(f"{device.name}: the bin {low:g} to {high:g} um is left out but holds "
+                                 f"L = {inside[0]:g} um")
             continue
         first, last = max(low, start), min(round(high - GRID, 6), stop)
         for needed in (first, last):
             if not any(abs(length - needed) < 1e-9 for length in inside):
-                raise InputError(f"{device.name}: the model bin {low:g} to {high:g} um needs a node at L = {needed:g} um")
+                raise InputError(f"{device.name}: the model bin {low:g} to {high:g} um needs a node at "
+                                 f"L = {needed:g} um")
     for left in device.left_out:
         if not any(abs(low - left[0]) < 1e-9 and abs(high - left[1]) < 1e-9 for low, high in bins):
             raise InputError(f"{device.name}: left_out {left[0]:g} to {left[1]:g} um is not a model bin")

@@ -19,12 +19,17 @@ BTEMP corner_temperature 0 V=temper
 .nodeset v(xdut.vbn)=0.5 v(xdut.xcore.np)=0.5 v(xdut.xcore.nb)=0.4 v(xdut.xcore.ns)=0.07 v(xdut.xcore.dref)=0.5
 .nodeset v(xdut.xea.mir)=0.6 v(xdut.xea.tail)=0.22
 {% macro running(label) %}
-if vecmin(v(xdut.xcore.ns)) < {{ "%.4g" % core_floor }}
+let drop = vecmin(v(xdut.xcore.ns))
+if drop < {{ "%.4g" % core_floor }}
   echo "Error: the core current is under half its design value ({{ label }})"
+end
+if drop < $core_drop
+  set core_drop = "$&drop"
 end
 {%- endmacro %}
 
 .control
+set core_drop = 1e9
 op
 let temperature_read = v(corner_temperature)
 set corner_temperature = "$&temperature_read"
@@ -79,7 +84,8 @@ let load_reg = 1000 * abs($vout_light - $vout_heavy)
 let line_reg = 1000 * abs($line_step) / {{ "%g" % (vins[-1] - vins[0]) }}
 let iq = 1e6 * $iq_most
 let trim_code = $best_code
-print vout_min vout_max load_reg line_reg iq vout_raw trim_code
+let core_drop = 1000 * $core_drop
+print vout_min vout_max load_reg line_reg iq vout_raw trim_code core_drop
 .endc
 
 .end
