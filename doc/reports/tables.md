@@ -22,15 +22,15 @@ Every device type is swept at -40, 27, 85 C and VSB of 0, 0.3, 0.6, 0.9, 1.2, 1.
 
 | Deck | Time (s) |
 |---|---|
-| tt | 58 |
-| ss | 59 |
-| ff | 60 |
-| sf | 61 |
-| fs | 60 |
-| all decks, wall clock | 178 |
-| whole run, with reading the results and writing the tables | 179 |
+| tt | 62 |
+| ss | 63 |
+| ff | 61 |
+| sf | 63 |
+| fs | 65 |
+| all decks, wall clock | 188 |
+| whole run, with reading the results and writing the tables | 190 |
 
 | Build | Cores | Instances a deck | Sweeps a deck | Points | All decks (s) | Whole run (s) |
 |---|---|---|---|---|---|---|
 | previous grid (`cowlregsizer tables --report doc/reports/tables.md`) | 2 | 28 | 108 | 2,211,840 | 47 | 60 |
-| this grid | 2 | 76 | 234 | 13,651,560 | 178 | 179 |
+| this grid | 2 | 76 | 234 | 13,651,560 | 188 | 190 |
