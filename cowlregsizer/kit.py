@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, read_file
 
 
 def pdk_root():
@@ -27,10 +27,7 @@ def corner_parameter(name, kind, corner, kit="sky130A"):
     """A parameter of the combined library's resistor or capacitor corner files (kind res or cap, corner nom,
     low or high), with the corner factor of 1 that the library's corner sections set."""
     path = resolve(kit) / "libs.tech" / "combined" / "continuous" / f"parameters_{kind}_{corner}.spice"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+    text = read_file(path)
     match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*"
                       rf"([-+0-9.eE]+)\s*\}}", text, re.M)
     if not match:

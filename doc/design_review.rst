@@ -50,7 +50,7 @@ First review
        against a 100 mV rule.
      - Degrades margin
      - M7 is W/L 40/0.5 or at a lower current density, and its window margin is held at 100 mV.
-     - The sizer's window check at every corner, VIN and load (M7 of W30/L0.5 leaves 109 mV at fs_cold), and
+     - The sizer's window check at every corner, VIN and load (M7 of W40/L0.5 leaves 114 mV at sf_hot), and
        ``test_check_just_past_its_target`` in ``tests/test_prereg.py`` at 99 and 101 mV.
    * - DR5
      - A transmission-gate trim tree between the tap and M1 adds a pole at 3 to 7 MHz, and the phase margin

@@ -33,7 +33,7 @@ tables of ``doc/reports/tables.md``. Devices repeated in count are separate inst
 Device  Type                 Size                         Function
 ======= ==================== ============================ =====================================================
 MN      nfet_03v3_nvt        3 x W50/L0.6                 pass device, a follower from VIN to VOUT
-M7      nfet_g5v0d10v5       6 x W5/L0.5                  buffer, common source, gate on the EA output
+M7      nfet_g5v0d10v5       8 x W5/L0.5                  buffer, common source, gate on the EA output
 M5      pfet_g5v0d10v5       W5/L2                        diode, carries Ib from the core's M13
 M6      pfet_g5v0d10v5       5 x W5/L2                    pull-up of the gate of MN, five times M5
 MC      nfet_05v0_nvt        W10/L2                       native cascode of the domain crossing, gate on VOUT
@@ -71,7 +71,7 @@ check that fails stops it with one line naming the check, the corner and the mar
 #. M6. The largest ratio to M5 whose quiescent current, at its worst corner and VIN, is at most 27 uA. Five
    times M5 gives 25.8 uA at ss_hot and VIN 3.6 V (DR9).
 #. M7. The count whose VGS lies furthest inside the EA output window (M2 and M4 saturated with VOUT at 1.14 V).
-   Six units leave 109 mV at fs_cold against 100 mV (DR4).
+   Eight units leave 114 mV at sf_hot, VIN 2.2 V and 5 mA, against 100 mV (DR4).
 #. Domain crossing. With VOUT at 0.5 V, the native cascode still leaves M13 0.21 V of drain (fs_cold).
 #. Cc. The smallest square Cc, in steps of 0.5 um on its side, with a phase margin of 55 degrees at every corner,
    VIN, load and capacitance of the specification. The margin is that of a small-signal model of the block built
@@ -80,10 +80,10 @@ check that fails stops it with one line naming the check, the corner and the mar
    loop bench will read it, by a probe between VOUT and VSNS, so that VOUT's own paths into the EA through its
    supply, VREF and VBN are in it. The worst case is ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, at 55.3 degrees.
 
-At tt, 27 C, VIN 2.2 V, 0.1 mA and 20 pF the sizer's loop has an EA gain of 92, a buffer gain of 23 and a
-follower gain of 0.85, with beta1 of 0.58. Its uncompensated poles lie at 0.88 MHz (EA), 12 MHz (buffer),
-23 MHz (output), 3.7 MHz (tap) and 3.3 MHz (the EA's mirror). Cc moves them to 404 Hz and 158 MHz, with its
-right-half-plane zero at 4.1 MHz, and the crossover lies at 0.42 MHz.
+At tt, 27 C, VIN 2.2 V, 0.1 mA and 20 pF the sizer's loop has an EA gain of 93, a buffer gain of 23 and a
+follower gain of 0.85, with beta1 of 0.58. Its uncompensated poles lie at 0.66 MHz (EA), 12 MHz (buffer),
+23 MHz (output), 3.7 MHz (tap) and 3.3 MHz (the EA's mirror). Cc moves the EA and buffer poles to 404 Hz and
+140 MHz, with its right-half-plane zero at 4.1 MHz, and the crossover lies at 0.42 MHz.
 
 The model was compared once with ngspice during design, outside CI, on a first draft of the schematic (MN of
 four units, M6 of eight, M7 of eight, Cc of 2.47 pF) with a series probe between VOUT and VSNS: at tt, 27 C and
@@ -111,24 +111,24 @@ corner's VIN.
 Corner      VIN   Trim code, bench  VOUT, bench (V)    VOUT, sizer (V) Load reg  Line reg      Iq, bench /
             (V)   / sizer                                              (mV)      (mV/V)        sizer (uA)
 =========== ===== ================= ================== =============== ========= ============= ===============
-tt          2.2   20 / 19           1.2020 to 1.2024   1.1993          0.35      0.53          17.06 / 17.52
-tt          3.6   20 / 19           1.2028 to 1.2031   1.1993          0.26      0.53          20.30 / 19.92
-ss_cold     2.2   15 / 14           1.2111 to 1.2114   1.2049          0.28      0.51          16.38 / 17.37
-ss_cold     3.6   15 / 14           1.2119 to 1.2121   1.2049          0.22      0.51          20.36 / 20.19
-ss_hot      2.2   15 / 14           1.2065 to 1.2069   1.2064          0.40      0.67          22.06 / 22.97
-ss_hot      3.6   15 / 14           1.2075 to 1.2078   1.2064          0.32      0.67          26.20 / 25.80
-ff_cold     2.2   24 / 23           1.2121 to 1.2124   1.2071          0.30      0.44          13.18 / 13.42
-ff_cold     3.6   24 / 23           1.2128 to 1.2130   1.2071          0.21      0.44          16.30 / 15.51
-ff_hot      2.2   24 / 23           1.2061 to 1.2066   1.2076          0.46      0.59          17.64 / 17.65
-ff_hot      3.6   24 / 23           1.2070 to 1.2074   1.2076          0.34      0.59          20.45 / 19.74
-sf_cold     2.2   26 / 25           1.2139 to 1.2142   1.2052          0.31      0.50          14.44 / 15.01
-sf_cold     3.6   26 / 25           1.2146 to 1.2149   1.2052          0.22      0.50          17.90 / 17.40
-sf_hot      2.2   26 / 25           1.2070 to 1.2075   1.2041          0.48      0.68          19.37 / 19.78
-sf_hot      3.6   26 / 25           1.2080 to 1.2084   1.2041          0.35      0.68          22.60 / 22.18
-fs_cold     2.2   13 / 12           1.2136 to 1.2139   1.2101          0.29      0.45          14.63 / 15.19
-fs_cold     3.6   13 / 12           1.2143 to 1.2145   1.2101          0.22      0.45          18.00 / 17.59
-fs_hot      2.2   13 / 12           1.2119 to 1.2123   1.2157          0.40      0.57          19.80 / 20.09
-fs_hot      3.6   13 / 12           1.2128 to 1.2131   1.2157          0.30      0.57          22.99 / 22.49
+tt          2.2   20 / 19           1.2017 to 1.2020   1.1993          0.35      0.53          17.06 / 17.52
+tt          3.6   20 / 19           1.2025 to 1.2027   1.1993          0.26      0.53          20.30 / 19.92
+ss_cold     2.2   15 / 14           1.2108 to 1.2111   1.2049          0.28      0.50          16.38 / 17.37
+ss_cold     3.6   15 / 14           1.2116 to 1.2118   1.2049          0.21      0.50          20.36 / 20.19
+ss_hot      2.2   15 / 14           1.2062 to 1.2066   1.2064          0.40      0.66          22.06 / 22.97
+ss_hot      3.6   15 / 14           1.2071 to 1.2075   1.2064          0.32      0.66          26.20 / 25.80
+ff_cold     2.2   24 / 23           1.2119 to 1.2122   1.2071          0.30      0.44          13.17 / 13.42
+ff_cold     3.6   24 / 23           1.2125 to 1.2127   1.2071          0.21      0.44          16.30 / 15.51
+ff_hot      2.2   24 / 23           1.2057 to 1.2062   1.2076          0.46      0.59          17.64 / 17.65
+ff_hot      3.6   24 / 23           1.2066 to 1.2070   1.2076          0.34      0.59          20.45 / 19.74
+sf_cold     2.2   26 / 25           1.2139 to 1.2139   1.2052          0.02      0.50          14.44 / 15.01
+sf_cold     3.6   26 / 25           1.2143 to 1.2146   1.2052          0.22      0.50          17.90 / 17.40
+sf_hot      2.2   26 / 25           1.2065 to 1.2070   1.2041          0.50      0.69          19.37 / 19.78
+sf_hot      3.6   26 / 25           1.2076 to 1.2080   1.2041          0.36      0.69          22.59 / 22.18
+fs_cold     2.2   13 / 12           1.2133 to 1.2136   1.2101          0.28      0.45          14.63 / 15.19
+fs_cold     3.6   13 / 12           1.2140 to 1.2142   1.2101          0.21      0.45          18.00 / 17.59
+fs_hot      2.2   13 / 12           1.2116 to 1.2120   1.2157          0.39      0.56          19.79 / 20.09
+fs_hot      3.6   13 / 12           1.2124 to 1.2127   1.2157          0.30      0.56          22.99 / 22.49
 =========== ===== ================= ================== =============== ========= ============= ===============
 
 The bench finds a code one above the sizer's at every corner, because the tables put Vref about 0.5 % above
@@ -136,9 +136,10 @@ ngspice (``doc/reports/compare_core.md``). At tt and 27 C, ``test_predictions_be
 the bench and prints the sizer's untrimmed VOUT at the middle code (1.168 V) beside the bench's (1.158 V) and its
 quiescent current (18.90 uA) beside the bench's (18.88 uA), and fails outside a ratio of 0.5 to 2.
 
-Over 40 mismatch samples at tt the untrimmed VOUT at the middle code has a sigma of 35.7 mV, 1.5 times the
+Over 40 mismatch samples at tt the untrimmed VOUT at the middle code has a sigma of 34.4 mV, 1.5 times the
 sizer's 23.6 mV, and the stretch row vout_spread, which reads the mean plus 3 sigma of that error against
-30 mV, is missed at 71 mV. The trim brings every sample to within 6.5 mV of 1.20 V at 27 C.
+30 mV, is missed at 67 mV. The trim brings every sample to within 6 mV of 1.20 V at 27 C (1.1941 to
+1.2065 V over both loads).
 
 The resistor slope
 ------------------

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
-from cowlregsizer import InputError, equations, kit, read_mapping
+from cowlregsizer import InputError, equations, kit, read_file, read_mapping
 from cowlregsizer.sizing import loop, prereg_core, prereg_ea
 from cowlregsizer.sizing.prereg_core import current_vgs, xhigh_length, xhigh_resistance
 
@@ -90,9 +90,7 @@ def spice_number(text, source):
 def _toml(path):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+        return tomllib.loads(read_file(path))
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: not TOML ({error})") from None
 
@@ -386,8 +384,10 @@ def ea_output_window(block, corner):
     settings = block.core.reference
     nfet = block.tables["nfet_01v8_lvt"]
     pair = ea.devices["M1"]
-    vref = reference(block, corner)["vref"]
-    vgs1 = current_vgs(nfet, ea.tail_current / 2 / pair.width, corner.process, corner.temperature, pair.length, 0.3)
+    bias = reference(block, corner)
+    half = bias["ib"] * block.core.devices["M12"].count / block.core.devices["M9"].count / 2
+    vgs1 = current_vgs(nfet, half / pair.width, corner.process, corner.temperature, pair.length, 0.3)
+    vref = bias["vref"]
     return vref - vgs1 + settings["headroom"], block.spec.vout_low - settings["headroom"]
 
 
@@ -833,9 +833,7 @@ class Sizing:
 def read_sizing(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such file (run cowlregsizer size first)") from None
+        data = json.loads(read_file(path))
     except json.JSONDecodeError as error:
         raise InputError(f"{path}: not JSON ({error})") from None
     try:
