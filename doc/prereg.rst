@@ -6,7 +6,7 @@ amplifier (``prereg_ea``) run from VOUT. The EA compares the divider's tap with 
 buffer on VIN (M5, M6, M7 and R3), which drives the gate of the native source follower MN from VIN to VOUT. Cc
 splits the EA and buffer poles. A binary trim at the foot of the divider sets VOUT once, in production at 27 C.
 
-The start-up hold of the plan (series switch of M7, replica, switched pull-ups) is not built yet. The block runs
+The start-up hold (a series switch on M7, a replica of its VGS, switched pull-ups) is not built yet. The block runs
 without it, so its benches start from an operating point near the regulating one.
 
 Ports
