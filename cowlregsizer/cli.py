@@ -5,6 +5,14 @@ from pathlib import Path
 from cowlregsizer import InputError
 
 
+def write_report(text, build_path, extra=None):
+    """A report under the build folder, and also where the command line asks."""
+    for path in [Path(build_path)] + ([Path(extra)] if extra else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
 def sizing_path(arguments):
     return Path(arguments.build) / "prereg" / "sizing.json"
 
@@ -55,12 +63,8 @@ def tables(arguments):
     result["cpus"] = len(os.sched_getaffinity(0))
     result["ngspice_version"] = sweep.ngspice_version()
     command = "cowlregsizer tables" + (f" --report {arguments.report}" if arguments.report else "")
-    text = report.markdown(result, command, previous)
-    paths = [Path(arguments.build) / "tables" / "report.md"] + ([Path(arguments.report)] if arguments.report else [])
-    for path in paths:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}")
+    write_report(report.markdown(result, command, previous), Path(arguments.build) / "tables" / "report.md",
+                 arguments.report)
     if arguments.plot:
         from cowlregsizer.tables import lookup
         from cowlregsizer.tables.plot import plot_device
@@ -76,11 +80,7 @@ def accuracy(arguments):
                                                 if getattr(arguments, name))
     text = check.markdown(results, command)
     print(text)
-    for path in [Path(arguments.build) / "reports" / "tables_accuracy.md"] + (
-            [Path(arguments.report)] if arguments.report else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}")
+    write_report(text, Path(arguments.build) / "reports" / "tables_accuracy.md", arguments.report)
     if arguments.misses:
         print(f"wrote {check.write_listed(check.misses(results), arguments.misses, command)}")
 

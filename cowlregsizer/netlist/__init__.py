@@ -34,19 +34,21 @@ def write_prereg_ea(sizes, build):
     return cell, bench
 
 
+def core_values(core):
+    """What the core's template reads of a sized core."""
+    return {"devices": core.devices, "resistors": core.resistors, "capacitors": core.capacitors, "d0": core.d0,
+            "r2_width": core.reference["r2_width"], "r2_length": core.r2_length}
+
+
 def write_prereg_core(core, build, templates=None):
     build = Path(build)
-    return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", templates, devices=core.devices,
-                  resistors=core.resistors, capacitors=core.capacitors, d0=core.d0,
-                  r2_width=core.reference["r2_width"], r2_length=core.r2_length)
+    return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", templates, **core_values(core))
 
 
 def write_prereg(sizing, build):
     """The block's schematic (prereg_core and prereg; prereg_ea is a cell of its own) and its dc bench."""
     build = Path(build)
-    core = environment.get_template("prereg_core.spice.j2").render(
-        devices=sizing.core.devices, resistors=sizing.core.resistors, capacitors=sizing.core.capacitors,
-        d0=sizing.core.d0, r2_width=sizing.core.reference["r2_width"], r2_length=sizing.core.r2_length)
+    core = environment.get_template("prereg_core.spice.j2").render(**core_values(sizing.core))
     block = environment.get_template("prereg.spice.j2").render(
         devices=sizing.devices, resistors=sizing.resistors, trim_bits=sizing.trim_bits,
         cc=sizing.capacitors["CC"])

@@ -378,6 +378,11 @@ def detector_current(block, corner, vin, resistance):
     return threshold * (1 + copies)
 
 
+def ea_side_current(block, ib):
+    """Each side of the EA carries half its tail, which copies M12's share of Ib through MB."""
+    return ib * block.core.devices["M12"].count / block.core.devices["M9"].count / 2
+
+
 def ea_output_window(block, corner):
     """The EA output range that keeps M2 and M4 saturated, with VOUT at the specification's floor."""
     ea = block.ea
@@ -385,7 +390,7 @@ def ea_output_window(block, corner):
     nfet = block.tables["nfet_01v8_lvt"]
     pair = ea.devices["M1"]
     bias = reference(block, corner)
-    half = bias["ib"] * block.core.devices["M12"].count / block.core.devices["M9"].count / 2
+    half = ea_side_current(block, bias["ib"])
     vgs1 = current_vgs(nfet, half / pair.width, corner.process, corner.temperature, pair.length, 0.3)
     vref = bias["vref"]
     return vref - vgs1 + settings["headroom"], block.spec.vout_low - settings["headroom"]
@@ -541,7 +546,7 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
 
     # error amplifier: each side carries Ib through MT, the copy of MB, and the tail sits a VGS under Vref
     pair, mirror, tail_device = ea.devices["M1"], ea.devices["M3"], ea.devices["MT"]
-    half = point["ib"] * block.core.devices["M12"].count / block.core.devices["M9"].count / 2
+    half = ea_side_current(block, point["ib"])
     tail = 0.2
     for _ in range(4):
         vgs1 = current_vgs(nfet, half / pair.width, process, temperature, pair.length, max(0.1, eaout - tail), tail)
@@ -919,7 +924,7 @@ def mismatch_sigma(block, corner):
 
     ea = block.ea
     pair, mirror = ea.devices["M1"], ea.devices["M3"]
-    half = ib * units["M12"].count / units["M9"].count / 2
+    half = ea_side_current(block, ib)
     vgs1 = current_vgs(nfet, half / pair.width, process, temperature, pair.length, 0.3, 0.2)
     vsg3 = current_vgs(pfet, half / mirror.width, process, temperature, mirror.length, 0.6)
     ratio = (pfet.look_up("GM_ID", process, temperature, mirror.length, 0.0, 0.6, vgs=vsg3)
