@@ -18,21 +18,22 @@ def sizing_path(arguments):
 
 
 def size(arguments):
-    from cowlregsizer.sizing import prereg, prereg_ea
+    from cowlregsizer.sizing import prereg, prereg_ea, sizing_file, specification
     from cowlregsizer.tables import lookup
-    spec = prereg.load_spec(arguments.spec)
-    choices = prereg.load_choices(arguments.choices)
-    tables = {device: lookup.load_device(device, Path(arguments.build) / "tables") for device in prereg.TABLES}
+    spec = specification.load_spec(arguments.spec)
+    choices = specification.load_choices(arguments.choices)
+    tables = {device: lookup.load_device(device, Path(arguments.build) / "tables")
+              for device in specification.TABLES}
     block, checks = prereg.size(spec, choices, tables, prereg_ea.load(arguments.sizes))
-    for line in prereg.summary(block, checks):
+    for line in sizing_file.summary(block, checks):
         print(line)
-    print(f"wrote {prereg.write(block, checks, sizing_path(arguments))}")
+    print(f"wrote {sizing_file.write(block, checks, sizing_path(arguments))}")
 
 
 def netlist(arguments):
     from cowlregsizer.netlist import write_prereg, write_prereg_core, write_prereg_ea
-    from cowlregsizer.sizing import prereg
-    sizing = prereg.read_sizing(sizing_path(arguments))
+    from cowlregsizer.sizing.sizing_file import read_sizing
+    sizing = read_sizing(sizing_path(arguments))
     for path in write_prereg_ea(sizing.ea, arguments.build):
         print(f"wrote {path}")
     print(f"wrote {write_prereg_core(sizing.core, arguments.build)}")
@@ -42,8 +43,8 @@ def netlist(arguments):
 
 def layout(arguments):
     from cowlregsizer.layout.prereg_ea import build
-    from cowlregsizer.sizing import prereg
-    sizing = prereg.read_sizing(sizing_path(arguments))
+    from cowlregsizer.sizing.sizing_file import read_sizing
+    sizing = read_sizing(sizing_path(arguments))
     path = build(sizing.ea, Path(arguments.build) / "gds" / "prereg_ea.gds")
     print(f"wrote {path}")
 
@@ -87,12 +88,12 @@ def accuracy(arguments):
 
 def compare(arguments):
     from cowlregsizer import compare as comparison, ngspice
-    from cowlregsizer.sizing import prereg
+    from cowlregsizer.sizing.sizing_file import read_sizing
     workers = arguments.workers or ngspice.workers()
     core, rows = comparison.core_rows(arguments.build, workers)
     sizing, block = None, []
     if not arguments.core:
-        sizing = prereg.read_sizing(sizing_path(arguments))
+        sizing = read_sizing(sizing_path(arguments))
         block = comparison.block_rows(sizing, arguments.build, workers)
     command = "cowlregsizer compare" + (" --core" if arguments.core else "") + \
         (f" --report {arguments.report}" if arguments.report else "")
@@ -113,7 +114,7 @@ def compare(arguments):
 
 
 def main(argv=None):
-    from cowlregsizer.sizing.prereg import DEFAULTS as PREREG_CHOICES
+    from cowlregsizer.sizing.specification import DEFAULTS as PREREG_CHOICES
     from cowlregsizer.sizing.prereg_ea import DEFAULTS
     parser = argparse.ArgumentParser(prog="cowlregsizer")
     parser.add_argument("--build", default="build", help="build folder (default: build)")

@@ -6,7 +6,7 @@ from pathlib import Path
 from cowlregsizer import InputError, ngspice
 from cowlregsizer.netlist import render, schematic_text, write_bench, write_prereg_core, write_prereg_ea
 from cowlregsizer.sizing import prereg_core
-from cowlregsizer.sizing.prereg import read_sizing
+from cowlregsizer.sizing.sizing_file import read_sizing
 from cowlregsizer.tables import lookup, sweep
 
 LOW, HIGH = 0.5, 2.0

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from cowlregsizer import InputError, compare, netlist, ngspice
-from cowlregsizer.sizing import prereg
+from cowlregsizer.sizing import divider, operating_point, sizing_file, specification
 from cowlregsizer.tables import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,12 +33,12 @@ def rows(key, *values):
     ("headroom", 0.299, 0.300, True), ("crossing", 0.101, 0.100, False),
 ])
 def test_check_just_past_its_target(check, value, target, fails):
-    key = prereg.CHECKS[check][0]
+    key = specification.CHECKS[check][0]
     if fails:
-        with pytest.raises(prereg.SizingError, match=rf"prereg: {check} check fails at c0, VIN 2.2 V, 0.1 mA"):
-            prereg.require(rows(key, value), check, target)
+        with pytest.raises(specification.SizingError, match=rf"prereg: {check} check fails at c0, VIN 2.2 V, 0.1 mA"):
+            specification.require(rows(key, value), check, target)
     else:
-        assert prereg.require(rows(key, value), check, target)[key] == value
+        assert specification.require(rows(key, value), check, target)[key] == value
 
 
 @pytest.mark.parametrize("values, lowest, expected", [
@@ -46,12 +46,12 @@ def test_check_just_past_its_target(check, value, target, fails):
     ((25e-6, 26e-6), False, "c1"), ((26e-6, 25e-6), False, "c0"),
 ])
 def test_worst_corner_in_either_order(values, lowest, expected):
-    assert prereg.worst(rows("value", *values), "value", lowest)["corner"] == expected
+    assert specification.worst(rows("value", *values), "value", lowest)["corner"] == expected
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(InputError, match="no rows to judge"):
-        prereg.worst([], "margin")
+        specification.worst([], "margin")
 
 
 def spec_copy(tmp_path, change):
@@ -64,7 +64,7 @@ def spec_copy(tmp_path, change):
 
 
 def test_specification_reads_the_limits():
-    spec = prereg.load_spec(SPEC)
+    spec = specification.load_spec(SPEC)
     assert spec.vout == pytest.approx(1.20)
     assert (spec.vout_low, spec.vout_high) == (1.14, 1.26)
     assert spec.vins == (2.2, 3.6) and spec.loads == (1e-4, 5e-3) and spec.capacitances == (2e-11, 1e-10)
@@ -83,7 +83,7 @@ def test_specification_reads_the_limits():
 ])
 def test_specification_with_a_bad_field(tmp_path, change, message):
     with pytest.raises(InputError, match=message):
-        prereg.load_spec(spec_copy(tmp_path, change))
+        specification.load_spec(spec_copy(tmp_path, change))
 
 
 def test_limits_missing_a_row(tmp_path):
@@ -91,51 +91,51 @@ def test_limits_missing_a_row(tmp_path):
     limits = tmp_path / "signoff" / "prereg.limits.toml"
     limits.write_text(limits.read_text().replace('name = "vout_spread"', 'name = "spread"'))
     with pytest.raises(InputError, match="spec vout_spread: missing"):
-        prereg.load_spec(path)
+        specification.load_spec(path)
 
 
 @pytest.mark.parametrize("text, value", [("100u", 1e-4), ("20p", 2e-11), ("5m", 5e-3), ("2.2", 2.2), ("1meg", 1e6)])
 def test_spice_numbers(text, value):
-    assert prereg.spice_number(text, "probe") == pytest.approx(value)
+    assert specification.spice_number(text, "probe") == pytest.approx(value)
 
 
 def test_garbled_spice_number():
     with pytest.raises(InputError, match="'5 mA' is not a number"):
-        prereg.spice_number("5 mA", "probe")
+        specification.spice_number("5 mA", "probe")
 
 
 def test_divider_by_hand():
     # by hand: R0 + R1 at the middle code carries 2 uA at 1.2 V, code 0 brings the highest Vref (0.75 V) with
     # 60 mV of spread down to 1.2 V, code 31 the lowest (0.65 V) less the spread up to it
-    spec = prereg.load_spec(SPEC)
-    choices = prereg.load_choices()
-    divider = prereg.design_divider(spec, choices, (0.65, 0.75), 0.06)
+    spec = specification.load_spec(SPEC)
+    choices = specification.load_choices()
+    designed = divider.design_divider(spec, choices, (0.65, 0.75), 0.06)
     lowest = 1.2 / (0.75 * (1 + 0.06 / 1.2))
     highest = 1.2 / (0.65 * (1 - 0.06 / 1.2))
-    assert divider.gain(0) == pytest.approx(lowest, rel=1e-9)
-    assert divider.gain(31) == pytest.approx(highest, rel=1e-9)
-    assert divider.r0 + divider.r1(16) == pytest.approx(600e3, rel=1e-9)
-    beta1 = divider.r1(16) / (divider.r0 + divider.r1(16))
-    assert beta1 == pytest.approx(1 / divider.gain(16), rel=1e-12)
+    assert designed.gain(0) == pytest.approx(lowest, rel=1e-9)
+    assert designed.gain(31) == pytest.approx(highest, rel=1e-9)
+    assert designed.r0 + designed.r1(16) == pytest.approx(600e3, rel=1e-9)
+    beta1 = designed.r1(16) / (designed.r0 + designed.r1(16))
+    assert beta1 == pytest.approx(1 / designed.gain(16), rel=1e-12)
     assert 0.5 < beta1 < 0.6
 
 
 def test_divider_that_cannot_reach_the_target():
-    spec = prereg.load_spec(SPEC)
-    with pytest.raises(prereg.SizingError, match="trim check fails"):
-        prereg.design_divider(spec, prereg.load_choices(), (1.1, 1.3), 0.06)
+    spec = specification.load_spec(SPEC)
+    with pytest.raises(specification.SizingError, match="trim check fails"):
+        divider.design_divider(spec, specification.load_choices(), (1.1, 1.3), 0.06)
 
 
 def test_capacitor_by_the_kit_model():
     # by hand: ca (w + dw) (l + dw) with the nominal 2 fF/um2 and 0.15 um
-    assert prereg.mim_capacitance(20.0, 20.0, "nom") == pytest.approx(2e-15 * 20.15 ** 2)
-    assert prereg.mim_capacitance(20.0, 20.0, "high") > prereg.mim_capacitance(20.0, 20.0, "low")
+    assert operating_point.mim_capacitance(20.0, 20.0, "nom") == pytest.approx(2e-15 * 20.15 ** 2)
+    assert operating_point.mim_capacitance(20.0, 20.0, "high") > operating_point.mim_capacitance(20.0, 20.0, "low")
 
 
 def test_resistor_slope_about_27_c():
-    assert prereg.slope(27.0) == 1.0
-    assert prereg.slope(-40.0) == pytest.approx(77.67 / 69.95, rel=2e-3)
-    assert prereg.slope(85.0) == pytest.approx(64.62 / 69.95, rel=2e-3)
+    assert operating_point.slope(27.0) == 1.0
+    assert operating_point.slope(-40.0) == pytest.approx(77.67 / 69.95, rel=2e-3)
+    assert operating_point.slope(85.0) == pytest.approx(64.62 / 69.95, rel=2e-3)
 
 
 def test_crossover_by_hand(sizing):
@@ -148,22 +148,22 @@ def test_crossover_by_hand(sizing):
 
 
 def test_sizing_file_is_read_back(sizing, tmp_path):
-    read = prereg.read_sizing(SIZING)
+    read = sizing_file.read_sizing(SIZING)
     assert read.trim_bits == sizing["trim"]["bits"]
     assert read.devices["MN"].count == sizing["devices"]["MN"]["count"]
     assert read.core.d0.length == sizing["core"]["d0"]["length"]
     (tmp_path / "cut.json").write_text(json.dumps({key: value for key, value in sizing.items() if key != "core"}))
     with pytest.raises(InputError, match="bad or missing field 'core'"):
-        prereg.read_sizing(tmp_path / "cut.json")
+        sizing_file.read_sizing(tmp_path / "cut.json")
     (tmp_path / "garbled.json").write_text("{")
     with pytest.raises(InputError, match="not JSON"):
-        prereg.read_sizing(tmp_path / "garbled.json")
+        sizing_file.read_sizing(tmp_path / "garbled.json")
     with pytest.raises(InputError, match="no such file"):
-        prereg.read_sizing(tmp_path / "absent.json")
+        sizing_file.read_sizing(tmp_path / "absent.json")
 
 
 def test_every_corner_and_condition_is_predicted(sizing):
-    spec = prereg.load_spec(SPEC)
+    spec = specification.load_spec(SPEC)
     assert [entry["corner"] for entry in sizing["corners"]] == [corner.name for corner in spec.corners]
     assert len(sizing["grid"]) == 15
     for entry in sizing["corners"]:
@@ -221,7 +221,7 @@ def test_dc_bench_fails_on_a_core_just_under_its_floor(tmp_path):
 def test_output_pole_beside_a_hand_calculation(tmp_path):
     # the stage deck at tt and 27 C: the output pole read from its AC response, and by hand from MN's gm, gmb and gds
     # at the same operating point over the load capacitance
-    sizing = prereg.read_sizing(SIZING)
+    sizing = sizing_file.read_sizing(SIZING)
     point, kind, deck, names = compare.block_decks(sizing, ROOT / "build", tmp_path, ("tt_27",))[0]
     assert kind == "stages"
     figures = compare.parse_figures(ngspice.run(deck, 300), names, deck)
@@ -240,7 +240,7 @@ def test_m11_w_doubled_fails_vout_low(tmp_path):
     patch = ROOT / "tests" / "faults" / "m11_w_doubled.patch"
     result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    sizing = prereg.read_sizing(SIZING)
+    sizing = sizing_file.read_sizing(SIZING)
     faulted = netlist.environment_for(templates).get_template("prereg_core.spice.j2").render(
         **netlist.core_values(sizing.core))
     block = (ROOT / "build" / "prereg" / "prereg.spice").read_text()
