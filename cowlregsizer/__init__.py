@@ -1,3 +1,5 @@
+import os
+from contextlib import contextmanager
 from pathlib import Path
 
 import yaml
@@ -29,3 +31,26 @@ def read_mapping(path, keys=()):
         if key not in data:
             raise InputError(f"{path.name}: {key}: missing")
     return data
+
+
+@contextmanager
+def replacing(path):
+    """A path beside the given one to write to; once the block ends without an error it is renamed onto the given
+    path, so that an interrupted or failed write leaves the earlier file whole, or no file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # the suffix stays last, because numpy, matplotlib and klayout choose the format from it
+    partial = path.with_name(f".{path.stem}.{os.getpid()}.part{path.suffix}")
+    try:
+        yield partial
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def write_text(path, text):
+    """Write a whole text file in place of any earlier one."""
+    with replacing(path) as partial:
+        partial.write_text(text)
+    return Path(path)

@@ -2,15 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, write_text
 
 
 def write_report(text, build_path, extra=None):
     """A report under the build folder, and also where the command line asks."""
     for path in [Path(build_path)] + ([Path(extra)] if extra else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}")
+        print(f"wrote {write_text(path, text)}")
 
 
 def sizing_path(arguments):
