@@ -9,6 +9,10 @@ class InputError(Exception):
     """Bad or missing input, reported as one line naming the file and field."""
 
 
+class OutsideTable(InputError):
+    """A lookup at a point that a gm/ID table does not cover."""
+
+
 def read_file(path, binary=False):
     """A file's text, or its bytes; a missing file is an input error."""
     path = Path(path)
@@ -16,6 +20,12 @@ def read_file(path, binary=False):
         return path.read_bytes() if binary else path.read_text()
     except FileNotFoundError:
         raise InputError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise InputError(f"{path}: a folder, not a file") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot be read ({error.strerror or error})") from None
 
 
 def read_mapping(path, keys=()):
@@ -45,6 +55,9 @@ def replacing(path):
     try:
         yield partial
         os.replace(partial, path)
+    except OSError as error:
+        raise InputError(f"{path}: not written ({error.strerror or error}); any earlier file is left as it was") \
+            from None
     finally:
         partial.unlink(missing_ok=True)
 
@@ -54,3 +67,22 @@ def write_text(path, text):
     with replacing(path) as partial:
         partial.write_text(text)
     return Path(path)
+
+
+def known_keys(table, keys, source):
+    """Refuse a key that the format does not have, so that a misspelt one is never silently ignored."""
+    for key in table:
+        if key not in keys:
+            raise InputError(f"{source}{key}: unknown key (expected {', '.join(keys)})")
+
+
+def within(value, name, unit, above=None, least=None, below=None, most=None, note=""):
+    """A number inside its range, or one line naming the field, its value and the range."""
+    bounds = [(above, "above", value <= above if above is not None else False),
+              (least, "at least", value < least if least is not None else False),
+              (below, "under", value >= below if below is not None else False),
+              (most, "at most", value > most if most is not None else False)]
+    if any(outside for _, _, outside in bounds):
+        text = " and ".join(f"{word} {bound:g}" for bound, word, _ in bounds if bound is not None)
+        raise InputError(f"{name}: {value:g} {unit} is out of range ({text} {unit}{note})")
+    return value

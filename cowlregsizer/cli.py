@@ -11,6 +11,16 @@ def write_report(text, build_path, extra=None):
         print(f"wrote {write_text(path, text)}")
 
 
+def worker_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = -1
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of workers")
+    return value
+
+
 def sizing_path(arguments):
     return Path(arguments.build) / "prereg" / "sizing.json"
 
@@ -20,9 +30,13 @@ def size(arguments):
     from cowlregsizer.tables import lookup
     spec = specification.load_spec(arguments.spec)
     choices = specification.load_choices(arguments.choices)
+    ea = prereg_ea.load(arguments.sizes)
     tables = {device: lookup.load_device(device, Path(arguments.build) / "tables")
               for device in specification.TABLES}
-    block, checks = prereg.size(spec, choices, tables, prereg_ea.load(arguments.sizes))
+    specification.check_tables(spec, choices, tables)
+    print(f"prereg: sizing from {spec.path} at {len(spec.corners)} corners and {len(spec.grid)} grid points",
+          flush=True)
+    block, checks = prereg.size(spec, choices, tables, ea)
     for line in sizing_file.summary(block, checks):
         print(line)
     print(f"wrote {sizing_file.write(block, checks, sizing_path(arguments))}")
@@ -126,20 +140,23 @@ def main(argv=None):
         run=netlist)
     commands.add_parser("layout", help="generate the cell layouts from the sizing").set_defaults(run=layout)
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables at every corner")
-    sweep.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    sweep.add_argument("--workers", type=worker_count, default=0,
+                       help="decks run at once (default: cores, at most 5)")
     sweep.add_argument("--plot", action="store_true", help="also write PNG plots at tt")
     sweep.add_argument("--report", help="also write the build report here")
     sweep.add_argument("--previous", help="an earlier build report, set beside this one")
     sweep.set_defaults(run=tables)
     check = commands.add_parser("accuracy", help="table lookups beside ngspice at points off the grid")
-    check.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    check.add_argument("--workers", type=worker_count, default=0,
+                       help="decks run at once (default: cores, at most 5)")
     check.add_argument("--report", help="also write the report here")
     check.add_argument("--misses", help="write every point that misses the aim here")
     check.set_defaults(run=accuracy)
     judge = commands.add_parser("compare", help="predictions beside ngspice at every corner")
     judge.add_argument("--core", action="store_true", help="only Ib and Vref of prereg_core")
     judge.add_argument("--report", help="also write the report here")
-    judge.add_argument("--workers", type=int, default=0, help="decks run at once (default: cores, at most 5)")
+    judge.add_argument("--workers", type=worker_count, default=0,
+                       help="decks run at once (default: cores, at most 5)")
     judge.set_defaults(run=compare)
     arguments = parser.parse_args(argv)
     try:
@@ -147,4 +164,8 @@ def main(argv=None):
     except InputError as error:
         print(f"cowlregsizer: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print(f"cowlregsizer: {arguments.command} interrupted; every output it had not finished is left as it was",
+              file=sys.stderr)
+        return 130
     return 0

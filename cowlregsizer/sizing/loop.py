@@ -5,8 +5,9 @@ import numpy as np
 
 from cowlregsizer import equations
 from cowlregsizer.sizing import prereg_core
-from cowlregsizer.sizing.operating_point import ea_side_current, operating_point, reference, size_of
+from cowlregsizer.sizing.operating_point import ea_side_current, operating_point, origin, reference, size_of
 from cowlregsizer.sizing.prereg_core import current_vgs, xhigh_length
+from cowlregsizer.sizing.specification import leading
 
 # small-signal nodes of the block's loop; VSS and VIN are AC ground, and VSNS is VOUT plus the probe's source
 NODES = ("tap", "vref", "tail", "mirror", "eaout", "gate", "vout", "np", "nb", "ns", "dref", "vbn")
@@ -133,7 +134,8 @@ def small_signal(block, corner, vin, load, capacitance, with_slope=False):
     key = ("loop", corner, vin, load, capacitance, with_slope) + \
         tuple(block.device(name).count for name in ("MN", "M6", "M7"))
     if key not in block.points:
-        block.points[key] = _small_signal(block, corner, vin, load, capacitance, with_slope)
+        with leading(origin(block, corner, vin)):
+            block.points[key] = _small_signal(block, corner, vin, load, capacitance, with_slope)
     return block.points[key]
 
 

@@ -4,7 +4,7 @@ from cowlregsizer import equations, kit
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.sizing.divider import Divider
 from cowlregsizer.sizing.prereg_core import current_vgs, xhigh_resistance
-from cowlregsizer.sizing.specification import Choices, Spec
+from cowlregsizer.sizing.specification import Choices, Spec, leading
 
 # the older library's body slope of res_xhigh_po, which the combined library and so signoff leave out
 # (the note "The temperature slope of res_xhigh_po in ngspice"); figures with it are normalised to 27 C
@@ -54,13 +54,25 @@ class Block:
         return self.tables[self.device(name).type]
 
 
+def origin(block, corner, vin=None, temperature=None):
+    """The fields of the specification that set a point of the block."""
+    fields = [corner.origin or f"corner {corner.name}"]
+    if temperature is not None and temperature != corner.temperature:
+        fields.append(f"{block.spec.path}: conditions.trim_temperature")
+    if vin is not None and vin != corner.vin:
+        fields.append(f"{block.spec.limits}: spec phase_margin.at.vdd")
+    return " and ".join(fields)
+
+
 def reference(block, corner, temperature=None, with_slope=False):
     """The core's Ib, Vref and M8 current at a corner (or at another temperature in its process and sheet)."""
     temperature = corner.temperature if temperature is None else temperature
     resistance = sheet(corner.res) * (slope(temperature) if with_slope else 1.0)
     key = (corner.process, temperature, resistance)
     if key not in block.references:
-        block.references[key] = prereg_core.predict(block.core, block.tables, corner.process, temperature, resistance)
+        with leading(origin(block, corner, temperature=temperature)):
+            block.references[key] = prereg_core.predict(block.core, block.tables, corner.process, temperature,
+                                                        resistance)
         block.references[key]["sheet"] = resistance
     return block.references[key]
 
@@ -81,7 +93,8 @@ def operating_point(block, corner, vin, load, with_slope=False):
     """Currents and node voltages of the block at one corner, VIN and load, trimmed at the trim temperature."""
     key = (corner, vin, load, with_slope) + tuple(block.device(name).count for name in ("MN", "M6", "M7"))
     if key not in block.points:
-        block.points[key] = _operating_point(block, corner, vin, load, with_slope)
+        with leading(origin(block, corner, vin)):
+            block.points[key] = _operating_point(block, corner, vin, load, with_slope)
     return block.points[key]
 
 
@@ -153,6 +166,7 @@ def ea_output_window(block, corner):
     pair = ea.devices["M1"]
     bias = reference(block, corner)
     half = ea_side_current(block, bias["ib"])
-    vgs1 = current_vgs(nfet, half / pair.width, corner.process, corner.temperature, pair.length, 0.3)
+    with leading(origin(block, corner)):
+        vgs1 = current_vgs(nfet, half / pair.width, corner.process, corner.temperature, pair.length, 0.3)
     vref = bias["vref"]
     return vref - vgs1 + settings["headroom"], block.spec.vout_low - settings["headroom"]

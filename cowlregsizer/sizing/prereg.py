@@ -5,9 +5,9 @@ from cowlregsizer.sizing.divider import Divider, design_divider
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.mismatch import mismatch_sigma
 from cowlregsizer.sizing.operating_point import (Block, ea_output_window, mim_capacitance, operating_point,
-                                                 reference, size_of)
+                                                 origin, reference, size_of)
 from cowlregsizer.sizing.prereg_core import current_vgs
-from cowlregsizer.sizing.specification import require, shortfall, worst
+from cowlregsizer.sizing.specification import leading, portable, require, shortfall, worst
 
 
 def check_window(block, corners, loads, vins):
@@ -83,10 +83,11 @@ def check_crossing(block):
     for corner in spec.corners + spec.grid:
         ib = reference(block, corner)["ib"]
         source = spec.targets["crossing_vout"] / 2
-        for _ in range(8):
-            vgs = current_vgs(block.table("MC"), ib / size_of(mc), corner.process, corner.temperature, mc.length,
-                              max(0.1, corner.vin - 1.0 - source), max(source, 0.0))
-            source = spec.targets["crossing_vout"] - vgs
+        with leading(f"{origin(block, corner)} and {spec.path}: targets.crossing_vout"):
+            for _ in range(8):
+                vgs = current_vgs(block.table("MC"), ib / size_of(mc), corner.process, corner.temperature,
+                                  mc.length, max(0.1, corner.vin - 1.0 - source), max(source, 0.0))
+                source = spec.targets["crossing_vout"] - vgs
         rows.append({"corner": corner.name, "headroom": source})
     require(rows, "crossing", spec.targets["crossing_headroom"],
             f", with VOUT at {spec.targets['crossing_vout']:g} V")
@@ -126,9 +127,15 @@ def choose_cc(block, largest=200.0):
 
 
 def size(spec, choices, tables, ea=None):
+    with leading(f"{spec.path} and {choices.path}"):
+        return _size(spec, choices, tables, ea)
+
+
+def _size(spec, choices, tables, ea):
     ea = ea or prereg_ea.load()
     core = prereg_core.load()
-    prereg_core.size(core, tables, ea)
+    with leading(f"{portable(prereg_core.DEFAULTS)} and the EA's sizes"):
+        prereg_core.size(core, tables, ea)
     block = Block(spec, choices, tables, core, ea)
 
     nominal = [corner for corner in spec.grid if corner.process == "tt"]
@@ -140,7 +147,10 @@ def size(spec, choices, tables, ea=None):
     total = spec.vout / choices.divider_current
     block.divider = Divider(total * (1 - vref_nominal / spec.vout), total * vref_nominal / spec.vout, 0.0,
                             choices.trim_bits)
-    sigmas = {corner.name: mismatch_sigma(block, corner) for corner in spec.corners + spec.grid}
+    sigmas = {}
+    for corner in spec.corners + spec.grid:
+        with leading(origin(block, corner)):
+            sigmas[corner.name] = mismatch_sigma(block, corner)
     block.mismatch = sigmas
     spread = 3 * max(sigmas.values())
     block.divider = design_divider(spec, choices, (vrefs[0], vrefs[-1]), spread)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError, equations, read_mapping
+from cowlregsizer import InputError, OutsideTable, equations, read_mapping
 from cowlregsizer.sizing import prereg_ea
 
 DEFAULTS = Path(__file__).with_name("prereg_core.yaml")
@@ -84,8 +84,8 @@ def current_vgs(table, current_per_width, corner, temperature, length, vds, vsb=
     currents = np.log(np.maximum(currents, 1e-30))
     target = math.log(current_per_width)
     if not currents[0] <= target <= currents[-1]:
-        raise InputError(f"{table.device}: {current_per_width:.3g} A/um is outside the table at {corner}, "
-                         f"{temperature:g} C, L {length:g} um")
+        raise OutsideTable(f"{table.device}: {current_per_width:.3g} A/um is outside the table at {corner}, "
+                           f"{temperature:g} C, L {length:g} um")
     return float(np.interp(target, currents, vgs))
 
 

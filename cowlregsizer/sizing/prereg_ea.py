@@ -1,8 +1,8 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-
-from cowlregsizer import InputError, read_mapping
+from cowlregsizer import InputError, known_keys, read_mapping, within
 
 DEFAULTS = Path(__file__).with_name("prereg_ea.yaml")
 DEVICE_TYPES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -32,13 +32,29 @@ class Sizes:
 
 def load(path=DEFAULTS):
     path = Path(path)
-    data = read_mapping(path, ("tail_current", "common_mode", "supply", "devices"))
+    keys = ("tail_current", "common_mode", "supply", "devices")
+    data = read_mapping(path, keys)
+    known_keys(data, keys, f"{path}: ")
+    names = ("M1", "M2", "M3", "M4", "MT")
+    if not isinstance(data["devices"], dict):
+        raise InputError(f"{path}: devices: not a table")
+    known_keys(data["devices"], names, f"{path}: devices.")
+    values = {}
+    for key in keys[:3]:
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(f"{path}: {key}: {value!r} is not a number")
+        values[key] = float(value)
+    within(values["supply"], f"{path}: supply", "V", above=0)
+    within(values["tail_current"], f"{path}: tail_current", "A", above=0)
+    within(values["common_mode"], f"{path}: common_mode", "V", above=0, below=values["supply"])
 
     devices = {}
-    for name in ("M1", "M2", "M3", "M4", "MT"):
+    for name in names:
         entry = data["devices"].get(name)
         if not isinstance(entry, dict):
             raise InputError(f"{path}: devices.{name}: missing")
+        known_keys(entry, ("type", "finger_width", "length", "fingers"), f"{path}: devices.{name}.")
         try:
             device = Device(name, str(entry["type"]), float(entry["finger_width"]),
                             float(entry["length"]), int(entry["fingers"]))
@@ -64,4 +80,4 @@ def load(path=DEFAULTS):
             or devices["MT"].finger_width != pair[0].finger_width:
         raise InputError(f"{path}: devices.MT: needs an even finger count and the pair's finger width and length")
 
-    return Sizes(float(data["tail_current"]), float(data["common_mode"]), float(data["supply"]), devices)
+    return Sizes(values["tail_current"], values["common_mode"], values["supply"], devices)

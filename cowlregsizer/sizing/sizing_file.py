@@ -3,12 +3,12 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from cowlregsizer import InputError, read_file
+from cowlregsizer import InputError, read_file, write_text
 from cowlregsizer.sizing import prereg_core, prereg_ea
 from cowlregsizer.sizing.divider import resistor_sizes
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.operating_point import mim_capacitance, operating_point, reference, trim_code
-from cowlregsizer.sizing.specification import CHECKS, DEVICE_NAMES, where, worst
+from cowlregsizer.sizing.specification import CHECKS, DEVICE_NAMES, portable, where, worst
 
 
 def predictions(block, corner, vins):
@@ -55,8 +55,8 @@ def write(block, checks, path):
     core = block.core
     data = {
         "block": "prereg",
-        "spec": str(spec.path),
-        "limits": str(spec.limits),
+        "spec": portable(spec.path),
+        "limits": portable(spec.limits),
         "vout": spec.vout,
         "trim_temperature": spec.trim_temperature,
         "loads": list(spec.loads),
@@ -82,10 +82,7 @@ def write(block, checks, path):
         "corners": [predictions(block, corner, spec.vins) for corner in spec.corners],
         "grid": [predictions(block, corner, (corner.vin,)) for corner in spec.grid],
     }
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    return path
+    return write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 @dataclass

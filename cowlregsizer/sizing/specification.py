@@ -1,18 +1,30 @@
 import math
+import os
 import re
 import tomllib
-from dataclasses import dataclass
+from contextlib import contextmanager
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowlregsizer import InputError, kit, read_file, read_mapping
+from cowlregsizer import InputError, OutsideTable, kit, known_keys, read_file, read_mapping, within
 from cowlregsizer.sizing import prereg_core
 
 DEFAULTS = Path(__file__).with_name("prereg.yaml")
 DEVICE_NAMES = ("MTRIM", "MEN", "MC", "M5", "M6", "MS", "M7", "MN", "MGD", "LOGICN", "LOGICP")
 TABLES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_05v0_nvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-
 SPICE_SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
+UNITS = {"V": 0, "mV": -3, "A": 0, "mA": -3, "uA": -6, "nA": -9, "deg": 0}
+
+# the narrowest res_xhigh_po the kit draws, um
+XHIGH_MIN_WIDTH = 0.35
+
+SPEC_KEYS = ("limits", "kit", "conditions", "targets")
+CONDITION_KEYS = ("trim_temperature", "temperatures", "vin", "line_load")
+TARGET_KEYS = ("phase_margin", "quiescent_current", "window_margin", "m6_headroom", "crossing_headroom",
+               "crossing_vout")
+CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step")
+DEVICE_KEYS = ("type", "width", "length", "count")
 
 
 class SizingError(InputError):
@@ -27,6 +39,7 @@ class Corner:
     vin: float
     res: str = "nom"
     cap: str = "nom"
+    origin: str = field(default="", compare=False)
 
 
 @dataclass(frozen=True)
@@ -50,6 +63,7 @@ class Spec:
 
 @dataclass
 class Choices:
+    path: Path
     divider_current: float
     divider_width: float
     trim_bits: int
@@ -88,16 +102,28 @@ def _toml(path):
 def _number(table, key, source):
     if key not in table:
         raise InputError(f"{source}.{key}: missing")
-    value = table[key]
+    return _value(table[key], f"{source}.{key}")
+
+
+def _value(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise InputError(f"{source}.{key}: {value!r} is not a number")
+        raise InputError(f"{name}: {value!r} is not a number")
     return float(value)
+
+
+def _count(table, key, source, lowest=1):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise InputError(f"{source}.{key}: {'missing' if value is None else repr(value) + ' is not a whole number'}")
+    if value < lowest:
+        raise InputError(f"{source}.{key}: {value} is out of range (at least {lowest})")
+    return value
 
 
 def _table(data, key, source):
     value = data.get(key)
     if not isinstance(value, dict):
-        raise InputError(f"{source}: {key}: missing or not a table")
+        raise InputError(f"{source}{key}: {'missing' if value is None else 'not a table'}")
     return value
 
 
@@ -108,86 +134,195 @@ def _row(limits, name, path):
     return rows[0]
 
 
+def _limit(limits, name, bound, path):
+    """A bound of one of the specification's rows in SI units."""
+    row = _row(limits, name, path)
+    unit = row.get("unit")
+    if unit not in UNITS:
+        raise InputError(f"{path}: spec {name}.unit: {unit!r} is not one of {', '.join(UNITS)}")
+    value = _number(row, bound, f"{path}: spec {name}")
+
+    # joined as an exponent, so that 30 uA reads as 3e-05 exactly
+    return float(f"{value!r}e{UNITS[unit]}")
+
+
+def portable(path):
+    """A path as an output may hold it: relative to the working folder, never absolute."""
+    return os.path.relpath(path)
+
+
 def load_spec(path):
     path = Path(path)
     data = _toml(path)
+    source = f"{path}: "
+    known_keys(data, SPEC_KEYS, source)
     for key in ("limits", "kit"):
         if not isinstance(data.get(key), str):
-            raise InputError(f"{path}: {key}: missing or not a string")
+            raise InputError(f"{source}{key}: missing or not a string")
     kit.resolve(data["kit"], f"{path}: kit")
-    conditions = _table(data, "conditions", path)
-    targets = _table(data, "targets", path)
-    target_values = {key: _number(targets, key, f"{path}: targets")
-                     for key in ("phase_margin", "quiescent_current", "window_margin", "m6_headroom",
-                                 "crossing_headroom", "crossing_vout")}
-    temperatures = conditions.get("temperatures")
-    if not isinstance(temperatures, list) or not temperatures:
-        raise InputError(f"{path}: conditions.temperatures: missing or empty")
-    temperatures = tuple(_number({"t": value}, "t", f"{path}: conditions.temperatures") for value in temperatures)
+    conditions = _table(data, "conditions", source)
+    targets = _table(data, "targets", source)
+    known_keys(conditions, CONDITION_KEYS, f"{source}conditions.")
+    known_keys(targets, TARGET_KEYS, f"{source}targets.")
 
-    # the specification lives in spec/, and names the limits from the project's root
-    limits_path = path.resolve().parent.parent / data["limits"]
+    # the limits file is named relative to the specification's own folder
+    limits_path = Path(os.path.normpath(path.parent / data["limits"]))
     limits = _toml(limits_path)
     corners = []
     for index, entry in enumerate(limits.get("corner", [])):
-        source = f"{limits_path}: corner[{index}]"
+        where = f"{limits_path}: corner[{index}]"
         try:
-            corners.append(Corner(str(entry["name"]), str(entry["process"]), _number(entry, "temp", source),
-                                  _number(entry, "vdd", source), str(entry.get("res", "nom")),
-                                  str(entry.get("cap", "nom"))))
+            name = str(entry["name"])
+            corners.append(Corner(name, str(entry["process"]), _number(entry, "temp", where),
+                                  _number(entry, "vdd", where), str(entry.get("res", "nom")),
+                                  str(entry.get("cap", "nom")), f"{limits_path}: corner {name} (temp and vdd)"))
         except KeyError as error:
-            raise InputError(f"{source}.{error.args[0]}: missing") from None
+            raise InputError(f"{where}.{error.args[0]}: missing") from None
     if not corners:
         raise InputError(f"{limits_path}: corner: missing")
+    if "tt" not in {corner.process for corner in corners}:
+        raise InputError(f"{limits_path}: corner: no corner of process tt, which the trim is set at")
     low = _number(_row(limits, "vout_low", limits_path), "min", f"{limits_path}: spec vout_low")
     high = _number(_row(limits, "vout_high", limits_path), "max", f"{limits_path}: spec vout_high")
     margin = _row(limits, "phase_margin", limits_path)
     at = margin.get("at")
-    if not isinstance(at, dict) or not all(isinstance(at.get(key), list) for key in ("vdd", "iload", "cload")):
+    if not isinstance(at, dict) or not all(isinstance(at.get(key), list) and at[key]
+                                           for key in ("vdd", "iload", "cload")):
         raise InputError(f"{limits_path}: spec phase_margin.at: needs vdd, iload and cload lists")
-    source = f"{limits_path}: spec phase_margin.at"
-    vins = tuple(spice_number(value, source) for value in at["vdd"])
-    loads = tuple(spice_number(value, source) for value in at["iload"])
-    capacitances = tuple(spice_number(value, source) for value in at["cload"])
+    where = f"{limits_path}: spec phase_margin.at"
+    vins = tuple(spice_number(value, where) for value in at["vdd"])
+    loads = tuple(spice_number(value, where) for value in at["iload"])
+    capacitances = tuple(spice_number(value, where) for value in at["cload"])
     spread = _number(_row(limits, "vout_spread", limits_path), "max", f"{limits_path}: spec vout_spread")
+    least_margin = _limit(limits, "phase_margin", "min", limits_path)
+    most_current = _limit(limits, "quiescent_current", "max", limits_path)
+    vin_low, vin_high = min(vins + tuple(corner.vin for corner in corners)), \
+        max(vins + tuple(corner.vin for corner in corners))
+    spec_range = f", the specification's range in {limits_path}"
+
+    # conditions
+    field_name = f"{source}conditions."
+    temperatures = conditions.get("temperatures")
+    if temperatures is None:
+        raise InputError(f"{field_name}temperatures: missing")
+    if not isinstance(temperatures, list) or not temperatures:
+        raise InputError(f"{field_name}temperatures: {temperatures!r} is not a list of numbers")
+    temperatures = tuple(within(_value(value, f"{field_name}temperatures[{index}]"),
+                                f"{field_name}temperatures[{index}]", "C", least=-273.15)
+                         for index, value in enumerate(temperatures))
+    if len(set(temperatures)) != len(temperatures):
+        raise InputError(f"{field_name}temperatures: {list(temperatures)} repeats a temperature")
+    trim_temperature = within(_number(conditions, "trim_temperature", f"{source}conditions"),
+                              f"{field_name}trim_temperature", "C", least=-273.15)
+    vin = within(_number(conditions, "vin", f"{source}conditions"), f"{field_name}vin", "V", least=vin_low,
+                 most=vin_high, note=spec_range)
+    line_load = within(_number(conditions, "line_load", f"{source}conditions"), f"{field_name}line_load", "A",
+                       least=min(loads), most=max(loads), note=spec_range)
+
+    # targets
+    field_name = f"{source}targets."
+    values = {key: _number(targets, key, f"{source}targets") for key in TARGET_KEYS}
+    within(values["phase_margin"], f"{field_name}phase_margin", "deg", above=0, most=180)
+    within(values["phase_margin"], f"{field_name}phase_margin", "deg", least=least_margin,
+           note=f", the specification's phase_margin row in {limits_path}")
+    within(values["quiescent_current"], f"{field_name}quiescent_current", "A", above=0, most=most_current,
+           note=f", the specification's quiescent_current row in {limits_path}")
+    within(values["window_margin"], f"{field_name}window_margin", "V", above=0, below=low)
+    within(values["m6_headroom"], f"{field_name}m6_headroom", "V", above=0, below=vin_low)
+    within(values["crossing_vout"], f"{field_name}crossing_vout", "V", above=0, below=low)
+    within(values["crossing_headroom"], f"{field_name}crossing_headroom", "V", above=0,
+           below=values["crossing_vout"])
 
     processes = tuple(dict.fromkeys(corner.process for corner in corners))
-    vin = _number(conditions, "vin", f"{path}: conditions")
-    grid = tuple(Corner(f"{process}_{temperature:g}", process, temperature, vin)
-                 for process in processes for temperature in temperatures)
+    grid = tuple(Corner(f"{process}_{temperature:g}", process, temperature, vin,
+                        origin=f"{source}conditions.temperatures[{index}] and conditions.vin")
+                 for process in processes for index, temperature in enumerate(temperatures))
     return Spec(path, limits_path, data["kit"], (low + high) / 2, low, high, tuple(corners), grid, vins, loads,
-                capacitances, _number(conditions, "trim_temperature", f"{path}: conditions"),
-                _number(conditions, "line_load", f"{path}: conditions"), spread, target_values)
+                capacitances, trim_temperature, line_load, spread, values)
 
 
 def load_choices(path=DEFAULTS):
     path = Path(path)
-    data = read_mapping(path, ("divider", "trim", "resistors", "devices", "candidates", "cc_step"))
+    data = read_mapping(path, CHOICE_KEYS)
+    source = f"{path}: "
+    known_keys(data, CHOICE_KEYS, source)
+    divider = _table(data, "divider", source)
+    trim = _table(data, "trim", source)
+    resistors = _table(data, "resistors", source)
+    known_keys(divider, ("current", "width"), f"{source}divider.")
+    known_keys(trim, ("bits",), f"{source}trim.")
+    known_keys(resistors, ("R3",), f"{source}resistors.")
+    r3 = _table(resistors, "R3", f"{source}resistors.")
+    known_keys(r3, ("width", "ohms"), f"{source}resistors.R3.")
+
+    devices_table = _table(data, "devices", source)
+    known_keys(devices_table, DEVICE_NAMES, f"{source}devices.")
     devices = {}
     for name in DEVICE_NAMES:
-        entry = data["devices"].get(name)
-        if not isinstance(entry, dict):
-            raise InputError(f"{path}: devices.{name}: missing")
-        try:
-            devices[name] = prereg_core.Device(name, str(entry["type"]), float(entry["width"]),
-                                               float(entry["length"]), int(entry["count"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise InputError(f"{path}: devices.{name}: bad or missing field {error}") from None
-        if devices[name].type not in TABLES:
-            raise InputError(f"{path}: devices.{name}.type: {devices[name].type} has no table")
+        where = f"{source}devices.{name}"
+        entry = _table(devices_table, name, f"{source}devices.")
+        known_keys(entry, DEVICE_KEYS, f"{where}.")
+        if entry.get("type") not in TABLES:
+            raise InputError(f"{where}.type: {entry.get('type')!r} has no table (one of {', '.join(TABLES)})")
+        devices[name] = prereg_core.Device(
+            name, entry["type"], within(_number(entry, "width", where), f"{where}.width", "um", above=0),
+            within(_number(entry, "length", where), f"{where}.length", "um", above=0), _count(entry, "count", where))
+
+    candidates_table = _table(data, "candidates", source)
+    known_keys(candidates_table, ("MN", "M6", "M7"), f"{source}candidates.")
     candidates = {}
     for name in ("MN", "M6", "M7"):
-        values = data["candidates"].get(name)
-        if not isinstance(values, list) or not values or not all(isinstance(value, int) and value > 0
-                                                                 for value in values):
-            raise InputError(f"{path}: candidates.{name}: needs a list of whole counts")
+        values = candidates_table.get(name)
+        if not isinstance(values, list) or not values or not all(
+                isinstance(value, int) and not isinstance(value, bool) and value > 0 for value in values):
+            raise InputError(f"{source}candidates.{name}: needs a list of whole counts above 0")
         candidates[name] = tuple(values)
+
+    return Choices(
+        path,
+        within(_number(divider, "current", f"{source}divider"), f"{source}divider.current", "A", above=0),
+        within(_number(divider, "width", f"{source}divider"), f"{source}divider.width", "um",
+               least=XHIGH_MIN_WIDTH),
+        within(_count(trim, "bits", f"{source}trim"), f"{source}trim.bits", "bits", most=8),
+        within(_number(r3, "width", f"{source}resistors.R3"), f"{source}resistors.R3.width", "um",
+               least=XHIGH_MIN_WIDTH),
+        within(_number(r3, "ohms", f"{source}resistors.R3"), f"{source}resistors.R3.ohms", "Ohm", above=0),
+        devices, candidates,
+        within(_number(data, "cc_step", f"{path}: "), f"{source}cc_step", "um", above=0, most=200))
+
+
+def check_tables(spec, choices, tables):
+    """The conditions and the chosen lengths against the tables' axes, before anything is sized."""
+    for device in TABLES:
+        table = tables[device]
+        low, high = table.lists["temperature"][0], table.lists["temperature"][-1]
+        note = f", the range of the {device} table"
+        temperatures = list(dict.fromkeys(corner.temperature for corner in spec.grid))
+        for index, temperature in enumerate(temperatures):
+            within(temperature, f"{spec.path}: conditions.temperatures[{index}]", "C", least=low, most=high,
+                   note=note)
+        within(spec.trim_temperature, f"{spec.path}: conditions.trim_temperature", "C", least=low, most=high,
+               note=note)
+        for corner in spec.corners:
+            within(corner.temperature, f"{spec.limits}: corner {corner.name}.temp", "C", least=low, most=high,
+                   note=note)
+            if corner.process not in table.corners:
+                raise InputError(f"{spec.limits}: corner {corner.name}.process: {corner.process} is not a corner of "
+                                 f"the {device} table")
+    for name, device in choices.devices.items():
+        try:
+            tables[device.type].check_length(device.length)
+        except OutsideTable as error:
+            raise InputError(f"{choices.path}: devices.{name}.length: {error}") from None
+
+
+@contextmanager
+def leading(origin):
+    """Name the fields that led a lookup outside its table, besides the table's own words."""
     try:
-        return Choices(float(data["divider"]["current"]), float(data["divider"]["width"]), int(data["trim"]["bits"]),
-                       float(data["resistors"]["R3"]["width"]), float(data["resistors"]["R3"]["ohms"]), devices,
-                       candidates, float(data["cc_step"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise InputError(f"{path}: bad or missing field {error}") from None
+        yield
+    except OutsideTable as error:
+        raise InputError(f"{origin}: leads outside a table ({error})") from None
 
 
 CHECKS = {

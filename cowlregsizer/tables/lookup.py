@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError
+from cowlregsizer import InputError, OutsideTable
 from cowlregsizer.tables.sweep import AXES, STORED
 
 # currents and conductances vary exponentially in weak inversion, so they are interpolated as logarithms
@@ -34,7 +34,7 @@ def _bracket(axis, value, name, device):
     low, high = float(axis[0]), float(axis[-1])
     tolerance = 1e-9 * max(1.0, abs(high - low))
     if not low - tolerance <= value <= high + tolerance:
-        raise InputError(f"{device}: {name} = {value:g} is outside {low:g} to {high:g}")
+        raise OutsideTable(f"{device}: {name} = {value:g} is outside {low:g} to {high:g}")
     if len(axis) == 1:
         return 0, 0.0
     index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
@@ -75,16 +75,16 @@ def _length_weights(axis, bins, length, device):
     tolerance = 1e-9
     holding = [(low, high) for low, high in bins if low - tolerance <= length < high - tolerance]
     if len(holding) != 1:
-        raise InputError(f"{device}: L = {length:g} um lies in no model bin of the table")
+        raise OutsideTable(f"{device}: L = {length:g} um lies in no model bin of the table")
     low, high = holding[0]
     nodes = [index for index, node in enumerate(axis) if low - tolerance <= node < high - tolerance]
     if not nodes:
-        raise InputError(f"{device}: L = {length:g} um lies in the model bin {low:g} to {high:g} um, "
+        raise OutsideTable(f"{device}: L = {length:g} um lies in the model bin {low:g} to {high:g} um, "
                          f"which the table leaves out")
     first, last = float(axis[nodes[0]]), float(axis[nodes[-1]])
     if not first - tolerance <= length <= last + tolerance:
         edge = low if length < first else high
-        raise InputError(f"{device}: L = {length:g} um lies across the model bin edge at {edge:g} um from the "
+        raise OutsideTable(f"{device}: L = {length:g} um lies across the model bin edge at {edge:g} um from the "
                          f"table's nodes ({first:g} to {last:g} um in its bin)")
     for index in nodes:
         if abs(float(axis[index]) - length) <= tolerance:
@@ -124,6 +124,10 @@ class Table:
         self.values = {name: np.asarray(data[name], dtype=float) for name in STORED}
         self.logarithms = {name: np.log(np.maximum(self.values[name], 1e-30)) for name in LOGARITHMIC}
 
+    def check_length(self, length):
+        """Refuse a length that a lookup could not read within one model bin."""
+        _length_weights(self.lists["length"], self.bins, length, self.device)
+
     def _nodes(self, name, corner, temperature, length, vsb, vds_nodes):
         """A quantity at the VDS nodes given, against VGS, interpolated in temperature, L and VSB."""
         corner_index = self.corners.index(corner)
@@ -140,7 +144,7 @@ class Table:
     def _slice(self, corner, temperature, length, vsb, vds, names):
         """Stored quantities against VGS at one corner, temperature, L, VSB and VDS."""
         if corner not in self.corners:
-            raise InputError(f"{self.device}: corner {corner} is not one of {', '.join(self.corners)}")
+            raise OutsideTable(f"{self.device}: corner {corner} is not one of {', '.join(self.corners)}")
         axis = self.lists["vds"]
         index, fraction, stencil, weights = _vds_stencil(axis, vds, self.device)
         lower, upper = index, index + 1
@@ -197,7 +201,7 @@ class Table:
         vgs, ratio = self.curve("GM_ID", corner, temperature, length, vsb, vds)
         reached = np.nonzero(ratio >= gm_id)[0]
         if not len(reached) or (reached[-1] == len(ratio) - 1 and ratio[-1] != gm_id):
-            raise InputError(f"{self.device}: gm_id = {gm_id:g} is outside {ratio[-1]:.3g} to {ratio.max():.3g} /V")
+            raise OutsideTable(f"{self.device}: gm_id = {gm_id:g} is outside {ratio[-1]:.3g} to {ratio.max():.3g} /V")
         index = int(reached[-1])
         if index == len(ratio) - 1:
             return float(vgs[-1])
