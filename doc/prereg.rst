@@ -57,6 +57,37 @@ locked specification (``signoff/prereg.limits.toml``), its own targets from ``sp
 choices and candidate counts from ``cowlregsizer/sizing/prereg.yaml``. It sizes from the output back, and every
 check that fails stops it with one line naming the check, the corner and the margin.
 
+The specification's ``limits`` key names the limits file relative to the specification's own folder. Every field
+below is checked before anything is sized. A field out of its range, of the wrong type, missing or unknown (a
+misspelt key) stops the sizer with exit 2 and one line naming the file and the field, and the earlier
+``sizing.json`` is left as it was. A lookup that still falls outside a table names the fields that set the point
+(the corner of the limits, or the specification's temperature and VIN) beside the table's own words.
+
+=============================== ====== ===================================================================
+Field of ``spec/prereg.toml``   Unit   Range
+=============================== ====== ===================================================================
+conditions.trim_temperature     C      inside every table's temperature axis
+conditions.temperatures         C      a list of distinct temperatures, each inside every table's axis
+conditions.vin                  V      the specification's VIN range (2.2 to 3.6 V)
+conditions.line_load            A      the specification's load range (0.1 to 5 mA)
+targets.phase_margin            deg    at least the phase_margin row (45), at most 180
+targets.quiescent_current       A      above 0, at most the quiescent_current row (30 uA)
+targets.window_margin           V      above 0, under the vout_low row
+targets.m6_headroom             V      above 0, under the lowest VIN
+targets.crossing_vout           V      above 0, under the vout_low row
+targets.crossing_headroom       V      above 0, under crossing_vout
+=============================== ====== ===================================================================
+
+In ``prereg.yaml`` every device of the block must be listed with its type (one of the six tables), a width above
+0, a whole count of at least 1 and a length that one model bin of its table holds. The divider and R3 must be at
+least 0.35 um wide (the narrowest res_xhigh_po), the trim holds 1 to 8 bits, the candidate counts are whole
+numbers above 0 and the Cc step lies above 0 and at most 200 um.
+
+The sizer is split by concern under ``cowlregsizer/sizing/``: ``specification.py`` (the specification, the
+choices, their checks and the design checks' table), ``divider.py`` (divider and trim), ``operating_point.py``
+(the block's DC point at a corner), ``loop.py`` (the small-signal loop model), ``mismatch.py``,
+``sizing_file.py`` (``sizing.json`` and its summary) and ``prereg.py`` (the steps below).
+
 #. The core is sized as ``doc/prereg_core.rst`` describes, and Ib and Vref are solved from the tables at every
    process corner, temperature and sheet resistance of res_xhigh_po (1700, 2000 and 2300 Ohm per square, from
    the kit's parameter files).

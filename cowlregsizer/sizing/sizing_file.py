@@ -118,7 +118,7 @@ def read_sizing(path):
         resistors = {name: {"width": entry["width"], "length": entry["length"]}
                      for name, entry in data["resistors"].items()}
         return Sizing(path, core, ea, devices, resistors, data["capacitors"], int(data["trim"]["bits"]), data)
-    except (KeyError, TypeError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise InputError(f"{path}: bad or missing field {error}") from None
 
 
