@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError, ngspice, read_file
+from cowlregsizer import InputError, ngspice, read_file, write_text
 from cowlregsizer.netlist import render
 from cowlregsizer.tables import lookup, sweep
 
@@ -227,8 +227,7 @@ def read_listed(path):
 def write_listed(found, path, command):
     lines = [f"# written by `{command}`: every point and quantity that misses the aim, with its error"]
     lines += [f"{key} {quantity} {error * 100:+.2f}%" for key, quantity, error in found]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
+    return write_text(path, "\n".join(lines) + "\n")
 
 
 def markdown(results, command):

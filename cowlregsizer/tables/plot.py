@@ -2,6 +2,8 @@ from pathlib import Path
 
 import matplotlib
 
+from cowlregsizer import replacing
+
 
 def plot_device(table, folder, corner="tt", temperature=27.0, vsb=0.0):
     matplotlib.use("Agg")
@@ -26,7 +28,9 @@ def plot_device(table, folder, corner="tt", temperature=27.0, vsb=0.0):
     figure.suptitle(f"{table.device}, {corner}, {temperature:g} C, VSB {vsb:g} V, VDS {vds:g} V")
     figure.tight_layout()
     path = Path(folder) / f"{table.device}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    try:
+        with replacing(path) as partial:
+            figure.savefig(partial, dpi=90)
+    finally:
+        plt.close(figure)
     return path

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlregsizer import InputError, kit, ngspice, read_mapping
+from cowlregsizer import InputError, kit, ngspice, read_mapping, replacing
 from cowlregsizer.netlist import render
 
 DEVICES = Path(__file__).with_name("devices.yaml")
@@ -283,11 +283,12 @@ def write_tables(plan, arrays, bins, folder, metadata):
         path = folder / f"{device.name}.npz"
 
         # uncompressed, because zlib took longer than the decks and the tables are rebuilt, never kept
-        np.savez(path, axis_order=np.array(AXES), corner=np.array(plan.corners),
-                 temperature=np.array(plan.temperatures), length=np.array(device.lengths), vsb=np.array(plan.vsb),
-                 vds=np.array(device.vds), vgs=entry["vgs"], device=np.array(device.name),
-                 finger_width=np.array(device.finger_width), bins=np.array(bins[device.name]), **metadata,
-                 **{name: values for name, values in entry["values"].items()})
+        with replacing(path) as partial:
+            np.savez(partial, axis_order=np.array(AXES), corner=np.array(plan.corners),
+                     temperature=np.array(plan.temperatures), length=np.array(device.lengths),
+                     vsb=np.array(plan.vsb), vds=np.array(device.vds), vgs=entry["vgs"], device=np.array(device.name),
+                     finger_width=np.array(device.finger_width), bins=np.array(bins[device.name]), **metadata,
+                     **{name: values for name, values in entry["values"].items()})
         written.append(path)
     return written
 
