@@ -3,7 +3,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cowlregsizer import InputError, ngspice
+from cowlregsizer import InputError, ngspice, write_text
 from cowlregsizer.netlist import render, schematic_text, write_bench, write_prereg_core, write_prereg_ea
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.sizing.sizing_file import read_sizing
@@ -163,10 +163,8 @@ def ratio_row(figure, point, predicted, simulated, source, **extra):
 
 def split_netlist(sizing, folder):
     """prereg_core and a copy of prereg whose core and EA take the port VEA in place of VOUT."""
-    path = Path(folder) / "prereg_split.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(schematic_text(sizing, name="prereg_split", rail="VEA"))
-    return path.resolve()
+    text = schematic_text(sizing, name="prereg_split", rail="VEA")
+    return write_text(Path(folder) / "prereg_split.spice", text).resolve()
 
 
 def header(library, process, temperature, netlists, parameters):

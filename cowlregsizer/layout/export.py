@@ -3,6 +3,8 @@ from pathlib import Path
 import klayout.db as kdb
 from laygo2.object.physical import Instance, Pin, Rect
 
+from cowlregsizer import replacing
+
 TRANSFORMS = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
 
 
@@ -43,8 +45,8 @@ def write_gds(design, templates, path):
             top.shapes(_layer(layout, technology, name, "label")).insert(label)
 
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     options = kdb.SaveLayoutOptions()
     options.select_cell(top.cell_index())
-    layout.write(str(path), options)
+    with replacing(path) as partial:
+        layout.write(str(partial), options)
     return path

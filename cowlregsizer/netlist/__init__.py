@@ -2,6 +2,7 @@ from pathlib import Path
 
 import jinja2
 
+from cowlregsizer import write_text
 from cowlregsizer.sizing.prereg_core import xhigh_resistance
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -21,10 +22,7 @@ def environment_for(folder):
 
 
 def render(template, path, templates=None, **values):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text((templates or environment).get_template(template).render(**values))
-    return path
+    return write_text(path, (templates or environment).get_template(template).render(**values))
 
 
 def write_prereg_ea(sizes, build):
@@ -82,7 +80,5 @@ def schematic_text(sizing, **variant):
 def write_prereg(sizing, build):
     """The block's schematic and its benches."""
     build = Path(build)
-    schematic = build / "prereg" / "prereg.spice"
-    schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(schematic_text(sizing))
+    schematic = write_text(build / "prereg" / "prereg.spice", schematic_text(sizing))
     return [schematic] + [write_bench(name, sizing, build / "benches" / f"{name}.sp") for name in BENCHES]
