@@ -3,6 +3,24 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BUILD ?= build
 
+# sources
+COMMON := cowlregsizer/__init__.py cowlregsizer/__main__.py cowlregsizer/cli.py cowlregsizer/kit.py
+TEMPLATES := $(wildcard cowlregsizer/netlist/templates/*.j2)
+TABLES_SOURCES := $(COMMON) cowlregsizer/ngspice.py cowlregsizer/netlist/__init__.py \
+	cowlregsizer/netlist/templates/tables.sp.j2 cowlregsizer/tables/devices.yaml \
+	$(foreach name,__init__ sweep report plot lookup,cowlregsizer/tables/$(name).py)
+SIZING_SOURCES := $(COMMON) $(wildcard cowlregsizer/sizing/*.py cowlregsizer/sizing/*.yaml) \
+	$(wildcard cowlregsizer/equations/*.py) cowlregsizer/tables/lookup.py spec/prereg.toml signoff/prereg.limits.toml
+NETLIST_SOURCES := $(COMMON) cowlregsizer/netlist/__init__.py $(TEMPLATES)
+LAYOUT_SOURCES := $(COMMON) $(wildcard cowlregsizer/layout/*.py cowlregsizer/layout/*.yaml)
+
+# outputs
+TABLES := $(BUILD)/tables/.built
+SIZING := $(BUILD)/prereg/sizing.json
+NETLISTS := $(BUILD)/netlist/prereg_ea.spice $(BUILD)/netlist/prereg_core.spice $(BUILD)/prereg/prereg.spice \
+	$(foreach bench,ea dc loop psrr leak,$(BUILD)/benches/$(bench).sp)
+GDS := $(BUILD)/gds/prereg_ea.gds
+
 .PHONY: all tables accuracy size netlist layout signoff compare test clean help
 
 all: tables size netlist layout  ## everything that exists so far
@@ -15,34 +33,39 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-tables: $(BUILD)/tables/.built  ## gm/ID tables of every device type at every corner
+tables: $(TABLES)  ## gm/ID tables of every device type at every corner
 
-$(BUILD)/tables/.built: $(VENV)/.installed cowlregsizer/tables/devices.yaml cowlregsizer/tables/sweep.py cowlregsizer/ngspice.py cowlregsizer/netlist/templates/tables.sp.j2
+# the stamp is touched only after the tables, their report and their plots are all written
+$(TABLES): $(TABLES_SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m cowlregsizer --build $(BUILD) tables --plot
 	touch $@
 
-accuracy: $(VENV)/.installed tables  ## table lookups beside ngspice at points off the grid
+accuracy: $(TABLES) | $(VENV)/.installed  ## table lookups beside ngspice at points off the grid
 	$(PYTHON) -m cowlregsizer --build $(BUILD) accuracy
 
-size: $(BUILD)/prereg/sizing.json  ## size the block from its specification and the tables
+size: $(SIZING)  ## size the block from its specification and the tables
 
-$(BUILD)/prereg/sizing.json: $(BUILD)/tables/.built spec/prereg.toml signoff/prereg.limits.toml $(wildcard cowlregsizer/sizing/*)
+$(SIZING): $(TABLES) $(SIZING_SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m cowlregsizer --build $(BUILD) size spec/prereg.toml
 
-netlist: $(VENV)/.installed | $(BUILD)/prereg/sizing.json  ## cell netlists and benches, from the sizing
+netlist: $(NETLISTS)  ## cell netlists and benches, from the sizing
+
+$(NETLISTS) &: $(SIZING) $(NETLIST_SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m cowlregsizer --build $(BUILD) netlist
 
-layout: $(VENV)/.installed | $(BUILD)/prereg/sizing.json  ## cell layouts as GDS, from the sizing
+layout: $(GDS)  ## cell layouts as GDS, from the sizing
+
+$(GDS): $(SIZING) $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m cowlregsizer --build $(BUILD) layout
 
 signoff: all  ## the whole sign-off run
 	signoff run signoff/prereg.toml
 
-compare: $(VENV)/.installed tables | $(BUILD)/prereg/sizing.json  ## predictions beside ngspice at every corner
+compare: $(TABLES) $(NETLISTS) | $(VENV)/.installed  ## predictions beside ngspice at every corner
 	$(PYTHON) -m cowlregsizer --build $(BUILD) compare
 
-test: $(VENV)/.installed tables  ## pytest, on the tables just built
+test: all  ## pytest, on the build just made
 	$(PYTHON) -m pytest -q
 
-clean:
+clean:  ## remove the build folder
 	rm -rf $(BUILD)
