@@ -132,7 +132,8 @@ def test_a_step_cut_by_the_file_size_limit_leaves_the_earlier_files(tmp_path, st
     build = tmp_path / "build"
     earlier = {name: sha256(path) for name, path in earlier_build(build, SIZING.read_text(), outputs).items()}
     done = python(["-m", "cowlregsizer", "--build", str(build), step], limited(limit))
-    assert done.returncode != 0 and re.search(r"File too large|errno=27", done.stderr), done.stderr
+    assert done.returncode == 2 and len(done.stderr.splitlines()) == 1, done.stderr
+    assert re.search(rf"{cut}: not written \((File too large|.*errno=27)", done.stderr), done.stderr
 
     kept = [name for name in outputs if sha256(build / name) == earlier[name]]
     renewed = [name for name in outputs if sha256(build / name) == sha256(reference / name)]

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 from laygo2.object.physical import Instance, Pin, Rect
 
-from cowlregsizer import replacing
+from cowlregsizer import InputError, replacing
 
 TRANSFORMS = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
 
@@ -48,5 +48,8 @@ def write_gds(design, templates, path):
     options = kdb.SaveLayoutOptions()
     options.select_cell(top.cell_index())
     with replacing(path) as partial:
-        layout.write(str(partial), options)
+        try:
+            layout.write(str(partial), options)
+        except RuntimeError as error:
+            raise InputError(f"{path}: not written ({error}); any earlier file is left as it was") from None
     return path
