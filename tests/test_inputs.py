@@ -232,6 +232,7 @@ def change(path, *keys, value):
     (("trim", "bits"), 0, r"trim\.bits: 0 is out of range \(at least 1\)"),
     (("cc_step",), 0.0, r"cc_step: 0 um is out of range"),
     (("cc_step",), 200.1, r"cc_step: 200\.1 um is out of range"),
+    (("cc_step",), "half", r"prereg\.yaml: cc_step: 'half' is not a number"),
     (("divider", "width"), 0.34, r"divider\.width: 0\.34 um is out of range \(at least 0\.35 um\)"),
     (("divider", "width"), 0.35, None),
     (("divider", "current"), 0.0, r"divider\.current: 0 A is out of range"),

@@ -196,8 +196,8 @@ def load_spec(path):
     spread = _number(_row(limits, "vout_spread", limits_path), "max", f"{limits_path}: spec vout_spread")
     least_margin = _limit(limits, "phase_margin", "min", limits_path)
     most_current = _limit(limits, "quiescent_current", "max", limits_path)
-    vin_low, vin_high = min(vins + tuple(corner.vin for corner in corners)), \
-        max(vins + tuple(corner.vin for corner in corners))
+    supplies = vins + tuple(corner.vin for corner in corners)
+    vin_low, vin_high = min(supplies), max(supplies)
     spec_range = f", the specification's range in {limits_path}"
 
     # conditions
@@ -288,16 +288,16 @@ def load_choices(path=DEFAULTS):
                least=XHIGH_MIN_WIDTH),
         within(_number(r3, "ohms", f"{source}resistors.R3"), f"{source}resistors.R3.ohms", "Ohm", above=0),
         devices, candidates,
-        within(_number(data, "cc_step", f"{path}: "), f"{source}cc_step", "um", above=0, most=200))
+        within(_value(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200))
 
 
 def check_tables(spec, choices, tables):
     """The conditions and the chosen lengths against the tables' axes, before anything is sized."""
+    temperatures = list(dict.fromkeys(corner.temperature for corner in spec.grid))
     for device in TABLES:
         table = tables[device]
         low, high = table.lists["temperature"][0], table.lists["temperature"][-1]
         note = f", the range of the {device} table"
-        temperatures = list(dict.fromkeys(corner.temperature for corner in spec.grid))
         for index, temperature in enumerate(temperatures):
             within(temperature, f"{spec.path}: conditions.temperatures[{index}]", "C", least=low, most=high,
                    note=note)
