@@ -1,3 +1,4 @@
+import math
 import os
 from contextlib import contextmanager
 from pathlib import Path
@@ -67,6 +68,13 @@ def write_text(path, text):
     with replacing(path) as partial:
         partial.write_text(text)
     return Path(path)
+
+
+def number(value, name):
+    """A finite int or float of an input file as a float; a bool, a string or a NaN is refused."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{name}: {value!r} is not a number")
+    return float(value)
 
 
 def known_keys(table, keys, source):

@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from cowlregsizer import InputError, known_keys, read_mapping, within
+from cowlregsizer import InputError, known_keys, number, read_mapping, within
 
 DEFAULTS = Path(__file__).with_name("prereg_ea.yaml")
 DEVICE_TYPES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -39,12 +38,7 @@ def load(path=DEFAULTS):
     if not isinstance(data["devices"], dict):
         raise InputError(f"{path}: devices: not a table")
     known_keys(data["devices"], names, f"{path}: devices.")
-    values = {}
-    for key in keys[:3]:
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise InputError(f"{path}: {key}: {value!r} is not a number")
-        values[key] = float(value)
+    values = {key: number(data[key], f"{path}: {key}") for key in keys[:3]}
     within(values["supply"], f"{path}: supply", "V", above=0)
     within(values["tail_current"], f"{path}: tail_current", "A", above=0)
     within(values["common_mode"], f"{path}: common_mode", "V", above=0, below=values["supply"])

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import tomllib
@@ -6,7 +5,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowlregsizer import InputError, OutsideTable, kit, known_keys, read_file, read_mapping, within
+from cowlregsizer import InputError, OutsideTable, kit, known_keys, number, read_file, read_mapping, within
 from cowlregsizer.sizing import prereg_core
 
 DEFAULTS = Path(__file__).with_name("prereg.yaml")
@@ -102,13 +101,7 @@ def _toml(path):
 def _number(table, key, source):
     if key not in table:
         raise InputError(f"{source}.{key}: missing")
-    return _value(table[key], f"{source}.{key}")
-
-
-def _value(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise InputError(f"{name}: {value!r} is not a number")
-    return float(value)
+    return number(table[key], f"{source}.{key}")
 
 
 def _count(table, key, source, lowest=1):
@@ -207,7 +200,7 @@ def load_spec(path):
         raise InputError(f"{field_name}temperatures: missing")
     if not isinstance(temperatures, list) or not temperatures:
         raise InputError(f"{field_name}temperatures: {temperatures!r} is not a list of numbers")
-    temperatures = tuple(within(_value(value, f"{field_name}temperatures[{index}]"),
+    temperatures = tuple(within(number(value, f"{field_name}temperatures[{index}]"),
                                 f"{field_name}temperatures[{index}]", "C", least=-273.15)
                          for index, value in enumerate(temperatures))
     if len(set(temperatures)) != len(temperatures):
@@ -288,7 +281,7 @@ def load_choices(path=DEFAULTS):
                least=XHIGH_MIN_WIDTH),
         within(_number(r3, "ohms", f"{source}resistors.R3"), f"{source}resistors.R3.ohms", "Ohm", above=0),
         devices, candidates,
-        within(_value(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200))
+        within(number(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200))
 
 
 def check_tables(spec, choices, tables):
