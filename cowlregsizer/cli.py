@@ -125,6 +125,14 @@ def compare(arguments):
         raise SystemExit(1)
 
 
+def read(arguments):
+    from cowlregsizer.netlist import core_floor
+    from cowlregsizer.reading import bench_reading
+    from cowlregsizer.sizing.sizing_file import read_sizing
+    for line in bench_reading(arguments.bench, arguments.folder, core_floor(read_sizing(sizing_path(arguments)))):
+        print(line)
+
+
 def main(argv=None):
     from cowlregsizer.sizing.specification import DEFAULTS as PREREG_CHOICES
     from cowlregsizer.sizing.prereg_ea import DEFAULTS
@@ -158,6 +166,11 @@ def main(argv=None):
     judge.add_argument("--workers", type=worker_count, default=0,
                        help="decks run at once (default: cores, at most 5)")
     judge.set_defaults(run=compare)
+    reader = commands.add_parser("read", help="after a bench's run: check that the loop regulated where it measured, "
+                                              "and read the lower gain margin of the loop bench")
+    reader.add_argument("bench", choices=("dc", "loop", "psrr"), help="the bench that ran")
+    reader.add_argument("folder", help="its run folder")
+    reader.set_defaults(run=read)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import jinja2
 
-from cowlregsizer import write_text
+from cowlregsizer import InputError, write_text
 from cowlregsizer.sizing.prereg_core import xhigh_resistance
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -48,17 +49,75 @@ LOOP_SWEEP = {"points": 20, "start": 10, "stop": 10e9}
 PSRR_SWEEP = {"points": 20, "start": 1, "stop": 100e6}
 BENCHES = ("dc", "loop", "psrr", "leak")
 
+# the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
+# up, and the transient's print step and end, in s
+POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.2e-6, "power_stop": 200e-6}
+# the steps of the dc bench's sweeps over load and over VIN, so that each point starts from one close to it
+SWEEP_STEPS = {"load_steps": 49, "line_steps": 14}
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nets, subcircuit)])} of the .subckt blocks of a SPICE text, in lower case."""
+    found, current = {}, None
+    for number, line in enumerate(text.lower().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = found.setdefault(words[1], ([word for word in words[2:] if "=" not in word], []))[1]
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) < 2:
+                raise InputError(f"line {number}: instance {words[0]} names no subcircuit")
+            current.append((words[0], nets[:-1], nets[-1]))
+    return found
+
+
+def inner_nets(text, top, path):
+    """Every net inside an instance path of subcircuit top, at every level of the subcircuits that text defines, as
+    ngspice names them from the bench (path.net, path.xsub.net); ports and the kit's devices are left out."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise InputError(f"no subcircuit {top} to list the nets of")
+    ports, instances = cells[top]
+    nets = []
+    for _, connected, _ in instances:
+        for net in connected:
+            if net not in ports and net != "0" and f"{path}.{net}" not in nets:
+                nets.append(f"{path}.{net}")
+    for instance, _, child in instances:
+        if child in cells:
+            nets += inner_nets(text, child, f"{path}.{instance}")
+    return nets
+
+
+def node_sets(nets):
+    """Each net beside the name of the parameter that holds its node set."""
+    return [(net, "cwns_" + re.sub(r"\W", "_", net)) for net in nets]
+
+
+def core_floor(sizing):
+    """Half the least drop across Rs that the sizing predicts at any corner: the core runs where the drop is above
+    it."""
+    data = sizing.data
+    return min(entry["ib"] * xhigh_resistance(sizing.core.resistors["RS"]["width"],
+                                              sizing.core.resistors["RS"]["length"], entry["sheet"])
+               for entry in data["corners"] + data["grid"]) / 2
+
 
 def bench_values(sizing):
     """What every bench of the block reads of its sizing."""
     data = sizing.data
-    floor = min(entry["ib"] * xhigh_resistance(sizing.core.resistors["RS"]["width"],
-                                               sizing.core.resistors["RS"]["length"], entry["sheet"])
-                for entry in data["corners"] + data["grid"])
+    text = schematic_text(sizing) + "\n" + environment.get_template("prereg_ea.spice.j2").render(
+        devices=sizing.ea.devices)
+    nets = ["vout"] + inner_nets(text, "prereg", "xdut")
     return {"bits": sizing.trim_bits, "vout": data["vout"], "trim_temperature": data["trim_temperature"],
             "middle": 2 ** (sizing.trim_bits - 1), "loads": data["loads"], "vins": data["vins"],
-            "line_load": data["line_load"], "core_floor": floor / 2, "psrr_load": data["line_load"],
-            "psrr_cload": data["capacitances"][0]}
+            "line_load": data["line_load"], "core_floor": core_floor(sizing), "psrr_load": data["line_load"],
+            "psrr_cload": data["capacitances"][0], "node_sets": node_sets(nets), **POWER_UP,
+            **SWEEP_STEPS}
 
 
 def write_bench(name, sizing, path, header=""):

@@ -1,60 +1,77 @@
-{# Pieces that every bench of prereg shares: the trim code as one source, the start of the regulating solution,
-   the production trim search and the check that the core runs where a bench measures. #}
+{# Pieces that every bench of prereg shares: the supplies and the load that power up, the trim code as one source,
+   the operating point by the path of power-up, the production trim search, and what the reading after the run
+   checks where the block regulates. #}
+{% macro supplies(load="{cw_load}", vin="{vdd}", extra="") %}
+* VIN ramps from zero for the power-up and holds its DC value in every other analysis; EN follows VIN
+VIN vin 0 DC {{ vin }}{{ extra }} PWL(0 0 {{ "%g" % ramp }} {{ vin }})
+VEN en vin 0
+* the load is applied once VOUT has come up, as a tile's load waits for its rail
+ILOAD vout 0 DC {{ load }} PWL(0 0 {{ "%g" % load_from }} 0 {{ "%g" % load_to }} {{ load }})
+{%- endmacro %}
+
 {% macro trim_sources() %}
+* the load of the trim search, and of the analyses that follow unless the bench sets its own
+.param cw_load={{ line_load }}
 * the trim code as one source, so that a DC sweep steps through the codes from one solution to the next
-VCODE code 0 {{ middle }}
+.param cw_code={{ middle }}
+VCODE code 0 {cw_code}
 {% for bit in range(bits) %}
 BT{{ bit }} trim{{ bit }} 0 V={{ vout }}*(floor((v(code)+0.5)/{{ 2 ** bit }})-2*floor((v(code)+0.5)/{{ 2 ** (bit + 1) }}))
 {% endfor %}
-
-* reads the corner's temperature, so that the script can come back to it after the trim search
-BTEMP corner_temperature 0 V=temper
 {%- endmacro %}
 
-{% macro nodesets(source_steps=False) %}
-{% if source_steps %}
-* a solution from scratch may take up to 400 Newton iterations, and then steps the sources up from zero rather
-* than gmin: gmin steps had landed this bench in a solution that does not regulate
-.options itl1=400 gminsteps=0
-{% endif %}
-* the block has other DC solutions than the regulating one, so every analysis starts near the one that regulates
-.nodeset v(vout)={{ vout }} v(xdut.vref)=0.7 v(xdut.tap)=0.7 v(xdut.eaout)=0.75 v(xdut.gate)=1.5
-.nodeset v(xdut.vbn)=0.5 v(xdut.xcore.np)=0.5 v(xdut.xcore.nb)=0.4 v(xdut.xcore.ns)=0.07 v(xdut.xcore.dref)=0.5
-.nodeset v(xdut.xea.mir)=0.6 v(xdut.xea.tail)=0.22
+{% macro node_set_cards() %}
+* one node set for each net of the block, held in a parameter that each power-up sets to the net's last value
+{% for batch in node_sets | batch(6) %}
+.param {% for net, name in batch %}{{ name }}=0{{ " " if not loop.last }}{% endfor %}
+
+{% endfor %}
+{% for batch in node_sets | batch(4) %}
+.nodeset {% for net, name in batch %}v({{ net }})={{ "{" ~ name ~ "}" }}{{ " " if not loop.last }}{% endfor %}
+
+{% endfor %}
 {%- endmacro %}
 
-{% macro running(label) %}
-* the core runs where this bench measures: the drop across Rs above half its design value
+{% macro power_up() %}
+* the operating point by the path of power-up: every node from zero, VIN ramped in {{ "%g" % (ramp * 1e6) }} us, the
+* load applied from {{ "%g" % (load_from * 1e6) }} us; the nets' values at {{ "%g" % (power_stop * 1e6) }} us become the node sets of the analyses that follow,
+* and reset brings back the corner's temperature
+tran {{ "%g" % power_step }} {{ "%g" % power_stop }} uic
+let cw_last = length(v(vout)) - 1
+{% for net, name in node_sets %}
+let cw_net = v({{ net }})[cw_last]
+alterparam {{ name }}=$&cw_net
+{% endfor %}
+reset
+{%- endmacro %}
+
+{% macro regulating(label) %}
+* where the block regulates ({{ label }}): the reading after the run checks these against the windows, and the
+* bench prints the least drop across Rs
+wrdata regulation-{{ label }} v(vin) v(vout) v(xdut.gate) v(xdut.tap) v(xdut.vref) v(xdut.xcore.ns)
 let drop = vecmin(v(xdut.xcore.ns))
-if drop < {{ "%.4g" % core_floor }}
-  echo "Error: the core current is under half its design value ({{ label }})"
-end
 if drop < $core_drop
   set core_drop = "$&drop"
 end
 {%- endmacro %}
 
-{% macro trim_search(bench_load=False, settle=False) %}
+{% macro begin() %}
+set wr_singlescale
+set wr_vecnames
 set core_drop = 1e9
-op
-let temperature_read = v(corner_temperature)
-set corner_temperature = "$&temperature_read"
-{% if bench_load %}
-let load_read = v(bench_load)
-set bench_load = "$&load_read"
-{% endif %}
+{%- endmacro %}
 
-* production trim: the code nearest {{ vout }} V at {{ trim_temperature }} C in this corner and sample, searched up and
-* down from the middle code
+{% macro trim_search() %}
+* production trim: the code nearest {{ vout }} V at {{ trim_temperature }} C in this corner and sample, at the dc bench's
+* load of {{ line_load }} A, searched up and down from the middle code from a power-up at that temperature
 option temp={{ trim_temperature }}
-{% if settle %}
-* a solution at the trim temperature first, so that the sweeps do not start from the corner's
-op
-{% endif %}
+{{ power_up() }}
+option temp={{ trim_temperature }}
 set best_error = 1e9
 set best_code = {{ middle }}
-{% for start, stop, step in ((middle, 2 ** bits - 1, 1), (middle, 0, -1)) %}
+{% for start, stop, step, label in ((middle, 2 ** bits - 1, 1, "up"), (middle, 0, -1, "down")) %}
 dc vcode {{ start }} {{ stop }} {{ step }}
+{{ regulating("trim-" ~ label) }}
 let error = abs(v(vout) - {{ vout }})
 let lowest = vecmin(error)
 if lowest < $best_error
@@ -63,19 +80,6 @@ if lowest < $best_error
   set best_code = "$&found"
 end
 {% endfor %}
-option temp=$corner_temperature
-alter vcode dc=$best_code
-{% if settle %}
-* and a solution at the corner's temperature and code, from which the next sweep starts
-op
-{% endif %}
-{% if bench_load %}
-alter iload dc=$bench_load
-{% endif %}
-{%- endmacro %}
-
-{% macro load_reader() %}
-* the trim search runs at the dc bench's load of {{ line_load }} A; this reads the bench's own load, which the script
-* sets after the search
-BLOAD bench_load 0 V={iload}
+alterparam cw_code=$best_code
+reset
 {%- endmacro %}

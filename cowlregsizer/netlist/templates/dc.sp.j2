@@ -1,48 +1,75 @@
 prereg dc bench: trimmed VOUT over load and line, quiescent current, and the untrimmed error at the middle code
-{% from "bench_parts.j2" import trim_sources, nodesets, running, trim_search with context %}
+{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
-VIN vin 0 {vdd}
-VEN en vin 0
+{{ supplies(vin="{cw_vin}") }}
+* VIN as a parameter, so that the line regulation can power up at the other end of the range
+.param cw_vin={vdd}
 XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
-ILOAD vout 0 {{ line_load }}
 
 {{ trim_sources() }}
 
-{{ nodesets() }}
+{{ node_set_cards() }}
 
 .control
-{{ trim_search(settle=True) }}
+{{ begin() }}
+{{ trim_search() }}
 
-* VOUT and the quiescent current over load, at this VIN and the corner's temperature
-dc iload {{ loads[0] }} {{ loads[-1] }} {{ "%g" % (loads[-1] - loads[0]) }}
-{{ running("over load") }}
+* the corner's temperature at the code found, from a power-up there
+{{ power_up() }}
+
+op
+{{ regulating("vdd") }}
+let line_first = v(vout)
+set line_first = "$&line_first"
+let vin_read = v(vin)
+set vin_read = "$&vin_read"
+
+* VOUT and the quiescent current over load, at this VIN
+dc iload {{ loads[0] }} {{ loads[-1] }} {{ "%g" % ((loads[-1] - loads[0]) / load_steps) }}
+{{ regulating("load") }}
+let last = length(v(vout)) - 1
 let light = v(vout)[0]
-let heavy = v(vout)[1]
+let heavy = v(vout)[last]
+let lowest = vecmin(v(vout))
+let highest = vecmax(v(vout))
+set vout_lowest = "$&lowest"
+set vout_highest = "$&highest"
 let iq_light = -i(vin)[0] - {{ loads[0] }}
-let iq_heavy = -i(vin)[1] - {{ loads[-1] }}
+let iq_heavy = -i(vin)[last] - {{ loads[-1] }}
 let iq_most = (iq_light + iq_heavy + abs(iq_light - iq_heavy)) / 2
 set vout_light = "$&light"
 set vout_heavy = "$&heavy"
 set iq_most = "$&iq_most"
 
-* line regulation at the line load, EN following VIN
-alter iload dc={{ line_load }}
-dc vin {{ vins[0] }} {{ vins[-1] }} {{ "%g" % (vins[-1] - vins[0]) }}
-{{ running("over VIN") }}
-let line_step = v(vout)[1] - v(vout)[0]
-set line_step = "$&line_step"
+* untrimmed: from the code found back to the middle code, one code a step
+if $best_code > {{ middle }}
+  dc vcode $best_code {{ middle }} -1
+else
+  dc vcode $best_code {{ middle }} 1
+end
+{{ regulating("middle") }}
+let vout_raw = vecmax((abs(v(code) - {{ middle }}) lt 0.5) * v(vout)) - {{ vout }}
+set vout_raw = "$&vout_raw"
 
-* untrimmed, at the middle code
-alter vcode dc={{ middle }}
-dc iload {{ line_load }} {{ line_load }} 1
-{{ running("middle code") }}
+* line regulation at the line load and the code found: a power-up at the other end of the VIN range, since a DC
+* sweep of VIN leaves Newton's method for gmin steps at every point
+if $vin_read > {{ "%g" % ((vins[0] + vins[-1]) / 2) }}
+  alterparam cw_vin={{ vins[0] }}
+else
+  alterparam cw_vin={{ vins[-1] }}
+end
+reset
+{{ power_up() }}
+op
+{{ regulating("line") }}
+let line_step = v(vout) - $line_first
 
 * the spread row reads mean plus 3 sigma of vout_raw, so it is printed against the target VOUT
-let vout_raw = vecmin(v(vout)) - {{ vout }}
-let vout_min = ($vout_light + $vout_heavy - abs($vout_light - $vout_heavy)) / 2
-let vout_max = ($vout_light + $vout_heavy + abs($vout_light - $vout_heavy)) / 2
+let vout_raw = $vout_raw
+let vout_min = $vout_lowest
+let vout_max = $vout_highest
 let load_reg = 1000 * abs($vout_light - $vout_heavy)
-let line_reg = 1000 * abs($line_step) / {{ "%g" % (vins[-1] - vins[0]) }}
+let line_reg = 1000 * abs(line_step) / {{ "%g" % (vins[-1] - vins[0]) }}
 let iq = 1e6 * $iq_most
 let trim_code = $best_code
 let core_drop = 1000 * $core_drop

@@ -1,10 +1,8 @@
-prereg loop bench: Tian's probe between VOUT and VSNS, phase margin, crossover and gain margin
-{% from "bench_parts.j2" import trim_sources, nodesets, running, trim_search, load_reader with context %}
+prereg loop bench: Tian's probe between VOUT and VSNS, phase margin, crossover and both gain margins
+{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
-VIN vin 0 {vdd}
-VEN en vin 0
+{{ supplies() }}
 XDUT vin vout vsns en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
-ILOAD vout 0 {{ line_load }}
 CLOAD vout 0 {cload}
 
 * Tian's probe: a voltage source in series from VOUT (the pass device's side) to VSNS (the divider's side), and a
@@ -13,14 +11,22 @@ VINJ vsns vout DC 0 AC 0
 IINJ 0 vout DC 0 AC 0
 
 {{ trim_sources() }}
-{{ load_reader() }}
+* reads the bench's own load, which the script sets after the trim search
+BLOAD bench_load 0 V={iload}
 
-{{ nodesets(source_steps=True) }}
+{{ node_set_cards() }}
 
 .control
-{{ trim_search(bench_load=True, settle=True) }}
+{{ begin() }}
+{{ trim_search() }}
+
+* the bench's load at the corner's temperature and the code found, from a power-up there
+let load_read = v(bench_load)[0]
+alterparam cw_load=$&load_read
+reset
+{{ power_up() }}
 op
-{{ running("operating point") }}
+{{ regulating("op") }}
 
 * voltage injection: Tv = -v(VOUT)/v(VSNS)
 alter vinj ac=1
@@ -37,9 +43,13 @@ let ti = -(1 + i(vinj)) / i(vinj)
 let loop_gain = (tv * ti - 1) / (tv + ti + 2)
 
 * the self-referenced paths flip the low-frequency gain that a probe reads at VSNS, so only the last crossing of
-* unity, the phase there and the gain where the phase next reaches -180 degrees are read
+* unity, the phase there and the gain where the phase next reaches -180 degrees are read here; the reading after
+* the run finds the lower gain margin in the response written beside them
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+let loop_real = real(loop_gain)
+let loop_imag = imag(loop_gain)
+wrdata loop-gain loop_real loop_imag
 meas ac ugf when loop_db=0 fall=last
 meas ac crossing_phase find loop_phase when loop_db=0 fall=last
 let pm = crossing_phase + 180

@@ -1,21 +1,23 @@
 prereg psrr bench: VIN to VOUT at {{ psrr_load }} A and {{ psrr_cload }} F, trimmed
-{% from "bench_parts.j2" import trim_sources, nodesets, running, trim_search with context %}
+{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
 * EN is a VIN-domain logic high, so it follows VIN and its ripple
-VIN vin 0 DC {vdd} AC 1
-VEN en vin 0
+{{ supplies(extra=" AC 1") }}
 XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
-ILOAD vout 0 {{ line_load }}
 CLOAD vout 0 {{ psrr_cload }}
 
 {{ trim_sources() }}
 
-{{ nodesets() }}
+{{ node_set_cards() }}
 
 .control
-{{ trim_search(settle=True) }}
+{{ begin() }}
+{{ trim_search() }}
+
+* the corner's temperature at the code found, from a power-up there
+{{ power_up() }}
 op
-{{ running("operating point") }}
+{{ regulating("op") }}
 ac dec {{ points }} {{ start }} {{ stop }}
 let rejection = -db(v(vout) / v(vin))
 meas ac psrr_10k find rejection at=10k
