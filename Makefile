@@ -21,7 +21,7 @@ NETLISTS := $(BUILD)/netlist/prereg_ea.spice $(BUILD)/netlist/prereg_core.spice 
 	$(foreach bench,ea dc loop psrr leak,$(BUILD)/benches/$(bench).sp)
 GDS := $(BUILD)/gds/prereg_ea.gds
 
-.PHONY: all tables accuracy size netlist layout signoff compare test clean help
+.PHONY: all tables accuracy size netlist layout signoff compare crossings test clean help
 
 all: tables size netlist layout  ## everything that exists so far
 
@@ -63,6 +63,9 @@ signoff: all  ## the whole sign-off run
 
 compare: $(TABLES) $(NETLISTS) | $(VENV)/.installed  ## predictions beside ngspice at every corner
 	$(PYTHON) -m cowlregsizer --build $(BUILD) compare
+
+crossings: $(NETLISTS)  ## the dc bench at the PVT crossings beyond the locked corners, on the schematic
+	signoff sim signoff/prereg.crossings.toml dc --schematic --samples 0
 
 test: all  ## pytest, on the build just made
 	$(PYTHON) -m pytest -q

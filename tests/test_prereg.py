@@ -1,19 +1,18 @@
 import json
 import math
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cowlregsizer import InputError, compare, netlist, ngspice
+from cowlregsizer import InputError, compare, netlist, ngspice, reading
 from cowlregsizer.sizing import divider, operating_point, sizing_file, specification
 from cowlregsizer.tables import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "prereg" / "sizing.json"
 SPEC = ROOT / "spec" / "prereg.toml"
+DC_FIGURES = ("vout_min", "vout_max", "iq", "vout_raw", "trim_code", "trim_error", "core_drop")
 
 
 @pytest.fixture(scope="module")
@@ -176,20 +175,23 @@ def test_every_corner_and_condition_is_predicted(sizing):
                for margin in item["margins"]) >= 55.0
 
 
-def dc_bench(folder, corner="tt", temperature=27.0, vin=3.0, floor=None, schematic=None):
-    """The dc bench at one corner, with the kit's library and the block's netlists in place of signoff's, another
-    floor of the core's drop across Rs where one is given, and another schematic of the block where one is given."""
+def dc_bench(folder, corner="tt", temperature=27.0, vin=3.0, schematic=None, seed=None):
+    """The dc bench at one corner, with the kit's library and the block's netlists in place of signoff's and another
+    schematic of the block where one is given; a seed draws one mismatch sample as signoff does, from the corner's
+    section with mismatch. The run's regulation files are read as signoff's post command reads them."""
     ngspice.prepare(folder)
     bench = (ROOT / "build" / "benches" / "dc.sp").read_text().split("\n", 1)[1]
-    if floor is not None:
-        bench, count = re.subn(r"if drop < [0-9.e-]+\n", f"if drop < {floor:.6g}\n", bench)
-        assert count == 3
+    section = f"{corner}_mm" if seed is not None else corner
     deck = folder / "dc.sp"
-    deck.write_text(f"dc bench at {corner}\n.lib {sweep.library()} {corner}\n.temp {temperature}\n.param vdd={vin}\n"
+    deck.write_text(f"dc bench at {corner}\n.lib {sweep.library()} {section}\n"
+                    + (f".option seed={seed}\n" if seed is not None else "")
+                    + f".temp {temperature}\n.param vdd={vin}\n"
                     f".include {ROOT / 'build' / 'netlist' / 'prereg_ea.spice'}\n"
                     f".include {schematic or ROOT / 'build' / 'prereg' / 'prereg.spice'}\n" + bench)
     output = ngspice.run(deck, 300)
-    return compare.parse_figures(output, ("vout_min", "vout_max", "iq", "vout_raw", "trim_code", "core_drop"), deck)
+    figures = compare.parse_figures(output, DC_FIGURES, deck)
+    figures["regulated_points"] = reading.check_regulation(folder, netlist.core_floor(sizing_file.read_sizing(SIZING)))
+    return figures
 
 
 def test_predictions_beside_the_dc_bench_at_tt(sizing, tmp_path):
@@ -208,14 +210,13 @@ def test_predictions_beside_the_dc_bench_at_tt(sizing, tmp_path):
 
 
 def test_dc_bench_fails_on_a_core_just_under_its_floor(tmp_path):
-    # the bench's check against the core's drop across Rs, with its floor set just above and just under the least
-    # drop that the bench reads at tt
-    drop = dc_bench(tmp_path / "as_built")["core_drop"] * 1e-3
-    with pytest.raises(InputError, match="ngspice failed"):
-        dc_bench(tmp_path / "above", floor=drop * 1.01)
-    assert dc_bench(tmp_path / "under", floor=drop * 0.99)["core_drop"] == pytest.approx(drop * 1e3)
-    log = (tmp_path / "above" / "dc.log").read_text()
-    assert "Error: the core current is under half its design value" in log
+    # the reading's check against the core's drop across Rs on the bench's own files at tt, with the floor set just
+    # above and just under the least drop that the bench read
+    figures = dc_bench(tmp_path)
+    drop = figures["core_drop"] * 1e-3
+    with pytest.raises(InputError, match="under half its design value"):
+        reading.check_regulation(tmp_path, drop * 1.01)
+    assert reading.check_regulation(tmp_path, drop * 0.99) == figures["regulated_points"]
 
 
 def test_output_pole_beside_a_hand_calculation(tmp_path):
@@ -230,23 +231,3 @@ def test_output_pole_beside_a_hand_calculation(tmp_path):
     print(f"output pole: ngspice {output['simulated']:.4g} Hz, by hand {output['hand']:.4g} Hz, "
           f"sizer {output['predicted']:.4g} Hz")
     assert output["simulated"] == pytest.approx(output["hand"], rel=0.05)
-
-
-def test_m11_w_doubled_fails_vout_low(tmp_path):
-    # stands in for signoff's fault entry m11_w_doubled while signoff voids its run at sf_cold (pending row
-    # tool:m11_w_doubled): the fault's patch on a copy of the templates, and the dc bench at sf, 85 C, VIN 2.2 V
-    templates = tmp_path / "cowlregsizer" / "netlist" / "templates"
-    shutil.copytree(ROOT / "cowlregsizer" / "netlist" / "templates", templates)
-    patch = ROOT / "tests" / "faults" / "m11_w_doubled.patch"
-    result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    sizing = sizing_file.read_sizing(SIZING)
-    faulted = netlist.environment_for(templates).get_template("prereg_core.spice.j2").render(
-        **netlist.core_values(sizing.core))
-    block = (ROOT / "build" / "prereg" / "prereg.spice").read_text()
-    schematic = tmp_path / "prereg.spice"
-    schematic.write_text(faulted + "\n" + block[block.index(".subckt prereg "):])
-    assert "XM11B" in schematic.read_text()
-    figures = dc_bench(tmp_path / "run", corner="sf", temperature=85.0, vin=2.2, schematic=schematic)
-    print(f"m11_w_doubled at sf, 85 C, VIN 2.2 V: vout_min {figures['vout_min']:.4f} V")
-    assert figures["vout_min"] < 1.14

@@ -72,8 +72,9 @@ let load_reg = 1000 * abs($vout_light - $vout_heavy)
 let line_reg = 1000 * abs(line_step) / {{ "%g" % (vins[-1] - vins[0]) }}
 let iq = 1e6 * $iq_most
 let trim_code = $best_code
+let trim_error = 1000 * $best_error
 let core_drop = 1000 * $core_drop
-print vout_min vout_max load_reg line_reg iq vout_raw trim_code core_drop
+print vout_min vout_max load_reg line_reg iq vout_raw trim_code trim_error core_drop
 .endc
 
 .end
