@@ -4,6 +4,8 @@ prereg loop bench: Tian's probe between VOUT and VSNS, phase margin, crossover a
 {{ supplies() }}
 XDUT vin vout vsns en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
 CLOAD vout 0 {cload}
+* the load and capacitance of the least phase margin, where no row sets them; a row's own come after and win
+.param iload=100u cload=100p
 
 * Tian's probe: a voltage source in series from VOUT (the pass device's side) to VSNS (the divider's side), and a
 * current source into VOUT; each is driven alone in one AC run
