@@ -10,8 +10,9 @@ TABLES_SOURCES := $(COMMON) cowlregsizer/ngspice.py cowlregsizer/netlist/__init_
 	cowlregsizer/netlist/templates/tables.sp.j2 cowlregsizer/tables/devices.yaml \
 	$(foreach name,__init__ sweep report plot lookup,cowlregsizer/tables/$(name).py)
 SIZING_SOURCES := $(COMMON) $(wildcard cowlregsizer/sizing/*.py cowlregsizer/sizing/*.yaml) \
-	$(wildcard cowlregsizer/equations/*.py) cowlregsizer/tables/lookup.py spec/prereg.toml signoff/prereg.limits.toml
-NETLIST_SOURCES := $(COMMON) cowlregsizer/netlist/__init__.py $(TEMPLATES)
+	$(wildcard cowlregsizer/equations/*.py) cowlregsizer/tables/lookup.py cowlregsizer/reading.py spec/prereg.toml \
+	signoff/prereg.limits.toml
+NETLIST_SOURCES := $(COMMON) cowlregsizer/netlist/__init__.py cowlregsizer/reading.py $(TEMPLATES)
 LAYOUT_SOURCES := $(COMMON) $(wildcard cowlregsizer/layout/*.py cowlregsizer/layout/*.yaml)
 
 # outputs

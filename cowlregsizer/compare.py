@@ -3,8 +3,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cowlregsizer import InputError, ngspice, write_text
-from cowlregsizer.netlist import render, schematic_text, write_bench, write_prereg_core, write_prereg_ea
+from cowlregsizer import InputError, ngspice, reading, write_text
+from cowlregsizer.netlist import core_floor, render, schematic_text, write_bench, write_prereg_core, write_prereg_ea
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.sizing.sizing_file import read_sizing
 from cowlregsizer.tables import lookup, sweep
@@ -33,6 +33,7 @@ BLOCK_FIGURES = {
     "output_pole": ("output pole", "MHz"),
     "vout": ("VOUT, middle code", "V"),
     "pm": ("phase margin", "deg"),
+    "gain_margin_low": ("lower gain margin", "dB"),
 }
 
 
@@ -45,7 +46,18 @@ def worst(rows):
     """The row furthest from a ratio of 1, measured in either direction."""
     if not rows:
         raise InputError("compare: no rows to judge")
-    return max(rows, key=lambda row: abs(math.log(row["ratio"])))
+    return max(rows, key=lambda row: abs(math.log(row["ratio"])) if row["ratio"] > 0 else math.inf)
+
+
+def margin_ratio(predicted, simulated):
+    """The sizer's gain margin over ngspice's, both in dB, as a ratio of linear magnitudes. A margin that is
+    unbounded on one side only gives a ratio of infinity or 0, so that it never passes a gate."""
+    unbounded = (predicted == reading.UNBOUNDED, simulated == reading.UNBOUNDED)
+    if all(unbounded):
+        return 1.0
+    if any(unbounded):
+        return math.inf if unbounded[0] else 0.0
+    return 10 ** ((predicted - simulated) / 20)
 
 
 def parse_figures(text, names, source):
@@ -175,6 +187,14 @@ def header(library, process, temperature, netlists, parameters):
     return "\n".join(lines)
 
 
+def run_folder(folder):
+    """A run folder with nothing left of an earlier run that the readings after the run would take for this one's."""
+    folder = ngspice.prepare(folder)
+    for path in [folder / "loop-gain", *folder.glob("regulation-*")]:
+        path.unlink(missing_ok=True)
+    return folder
+
+
 def block_decks(sizing, build, folder=None, points=None):
     """Every deck of the block's comparison, one run folder each, and how to read what each prints; folder and
     points narrow them to another place and some corners of the grid."""
@@ -202,12 +222,12 @@ def block_decks(sizing, build, folder=None, points=None):
                        devices=sizing.devices, resistors=sizing.resistors, trim_bits=sizing.trim_bits, **STAGE_SWEEP)
         decks.append((point, "stages", stage, STAGE_FIGURES))
         netlists = (ea_netlist, schematic)
-        dc = write_bench("dc", sizing, ngspice.prepare(folder / "dc") / "dc.sp",
+        dc = write_bench("dc", sizing, run_folder(folder / "dc") / "dc.sp",
                          header(library, point["process"], point["temperature"], netlists, {"vdd": vin}))
         decks.append((point, "dc", dc, ("vout_raw",)))
         for margin in point["by_vin"][0]["margins"]:
             label = f"loop_{margin['load']:g}_{margin['capacitance']:g}"
-            deck = write_bench("loop", sizing, ngspice.prepare(folder / label) / "loop.sp",
+            deck = write_bench("loop", sizing, run_folder(folder / label) / "loop.sp",
                                header(library, point["process"], point["temperature"], netlists,
                                       {"vdd": vin, "iload": margin["load"], "cload": margin["capacitance"]}))
             decks.append((point, label, deck, ("pm", "ugf")))
@@ -215,17 +235,31 @@ def block_decks(sizing, build, folder=None, points=None):
 
 
 def block_rows(sizing, build, workers, report=print):
-    """The EA gain, the three stage poles, VOUT at the middle code and the phase margin, predicted beside ngspice at
-    every process corner and temperature of the sizing's grid."""
+    """The EA gain, the three stage poles, VOUT at the middle code, the phase margin and the lower gain margin,
+    predicted beside ngspice at every process corner and temperature of the sizing's grid."""
     decks = block_decks(sizing, build)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(run_deck, [deck for _, _, deck, _ in decks]))
+    floor = core_floor(sizing)
     rows = []
     for (point, kind, deck, names), output in zip(decks, outputs):
         figures = parse_figures(output, names, deck)
+        figures.update(run_readings(kind, deck.parent, floor))
         rows += block_figures(point, kind, figures, sizing.data, deck)
     report(f"compare: {len(decks)} block decks done")
     return rows
+
+
+def run_readings(kind, folder, floor):
+    """What the dc and loop benches leave in their run folder: their regulation files, held to the windows, and the
+    loop bench's lower gain margin."""
+    if kind == "stages":
+        return {}
+    reading.check_regulation(folder, floor)
+    if kind == "dc":
+        return {}
+    margin, frequency = reading.read_gain_margin_low(folder)
+    return {"gain_margin_low": margin, "gain_margin_low_hz": frequency}
 
 
 def block_figures(point, kind, figures, data, source):
@@ -247,7 +281,11 @@ def block_figures(point, kind, figures, data, source):
     margin = next(entry for entry in by_vin["margins"]
                   if entry["load"] == load and entry["capacitance"] == capacitance)
     return [ratio_row("pm", point, margin["phase_margin"], figures["pm"], source, load=load,
-                      capacitance=capacitance, ugf=figures["ugf"], predicted_ugf=margin["crossover_hz"])]
+                      capacitance=capacitance, ugf=figures["ugf"], predicted_ugf=margin["crossover_hz"]),
+            {"figure": "gain_margin_low", "corner": point["process"], "temperature": point["temperature"],
+             "load": load, "capacitance": capacitance, "predicted": margin["gain_margin_low"],
+             "simulated": figures["gain_margin_low"],
+             "ratio": margin_ratio(margin["gain_margin_low"], figures["gain_margin_low"])}]
 
 
 def hand_output_pole(figures, capacitance):
@@ -269,14 +307,24 @@ def block_markdown(sizing, rows):
         "biased at the block's node voltages, gives its pole where its AC response falls 3 dB under its "
         "low-frequency value: the EA from INP to its output with M7's gate as its load, the buffer from M7's gate to "
         "the gate of MN with VOUT held, and the output from the gate of MN to VOUT. VOUT is the dc bench's at the "
-        "middle code, and the phase margin the loop bench's, both run as signoff runs them.",
+        "middle code, and the phase margin the loop bench's, both run as signoff runs them. The lower gain margin is "
+        "read from the loop gain that the loop bench writes, by the reading that signoff runs after the bench, and "
+        f"its ratio is taken on the linear magnitudes ({reading.UNBOUNDED:g} dB marks a margin that is unbounded). "
+        "The regulation files of every dc and loop run are held to the reading's windows.",
         "",
     ]
     for figure, (title, unit) in BLOCK_FIGURES.items():
         scale = 1e-6 if unit == "MHz" else 1.0
         chosen = [row for row in rows if row["figure"] == figure]
         lines += [f"### {title} ({unit})", ""]
-        if figure == "pm":
+        if figure == "gain_margin_low":
+            lines += ["| Corner | T (C) | Load (mA) | CL (pF) | sizer | ngspice | ratio |",
+                      "|---|---|---|---|---|---|---|"]
+            for row in chosen:
+                lines.append(f"| {row['corner']} | {row['temperature']:g} | {row['load'] * 1e3:g} "
+                             f"| {row['capacitance'] * 1e12:g} | {row['predicted']:.2f} | {row['simulated']:.2f} "
+                             f"| {row['ratio']:.3f} |")
+        elif figure == "pm":
             lines += ["| Corner | T (C) | Load (mA) | CL (pF) | sizer | ngspice | ratio | crossover, sizer (kHz) "
                       "| crossover, ngspice (kHz) |", "|---|---|---|---|---|---|---|---|---|"]
             for row in chosen:

@@ -11,6 +11,8 @@ TAP_WINDOW = 0.015
 REGULATION = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.tap)", "v(xdut.vref)", "v(xdut.xcore.ns)")
 # the lower gain margin printed where the loop gain never crosses -180 degrees above unity, in dB
 UNBOUNDED = 200.0
+# the loop bench's AC sweep, in points a decade and Hz, which the sizer's prediction of the lower margin reads too
+LOOP_SWEEP = {"points": 20, "start": 10, "stop": 10e9}
 # the loop gain's vectors, after the frequency
 LOOP = ("loop_real", "loop_imag")
 # how far from 180 degrees the loop gain's phase may lie at the lowest frequency for that point to stand for DC

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from cowlregsizer import InputError, compare, ngspice
+from cowlregsizer import InputError, compare, ngspice, reading
 
 
 def rows(*ratios):
@@ -96,7 +96,7 @@ def test_worst_block_ratio_in_either_order(figure, ratios, expected):
 POINT = {"process": "tt", "temperature": 27.0, "vout_raw": 1.2,
          "by_vin": [{"vin": 3.0, "ea_gain": 90.0, "poles_hz": {"ea": 6e5, "buffer_held": 4e6, "output": 2.5e7},
                      "margins": [{"load": 1e-4, "capacitance": 2e-11, "phase_margin": 65.0,
-                                  "crossover_hz": 3.8e5}]}]}
+                                  "crossover_hz": 3.8e5, "gain_margin_low": 21.2}]}]}
 DATA = {"vout": 1.2, "capacitances": [2e-11]}
 STAGES = {"ea_gain": 88.0, "ea_pole": 5e5, "buffer_pole": 4.1e6, "output_pole": 2.4e7, "stage_offset": 0.8,
           "vout_block": 1.201, "mn_gm": 3e-3, "mn_gmb": 4e-4, "mn_gds": 6e-5}
@@ -120,8 +120,10 @@ def test_a_stage_away_from_the_block_fails(offset, fails):
 
 
 def test_loop_and_dc_figures_become_rows():
-    loop = compare.block_figures(POINT, "loop_0.0001_2e-11", {"pm": 60.0, "ugf": 4e5}, DATA, "deck")
+    loop = compare.block_figures(POINT, "loop_0.0001_2e-11", {"pm": 60.0, "ugf": 4e5, "gain_margin_low": 21.5},
+                                 DATA, "deck")
     assert loop[0]["ratio"] == pytest.approx(65.0 / 60.0) and loop[0]["capacitance"] == 2e-11
+    assert loop[1]["figure"] == "gain_margin_low" and loop[1]["ratio"] == pytest.approx(10 ** (-0.3 / 20))
     dc = compare.block_figures(POINT, "dc", {"vout_raw": -0.03}, DATA, "deck")
     assert dc[0]["simulated"] == pytest.approx(1.17)
 
@@ -151,3 +153,50 @@ def test_a_response_that_never_falls_3_db_fails(tmp_path):
                     "meas ac flat_pole when flat_level=0 fall=1\n.endc\n.end\n")
     with pytest.raises(InputError, match="ngspice failed"):
         ngspice.run(deck, 60)
+
+
+# the lower gain margin: sizer over ngspice on linear magnitudes, 6.02 dB being a factor of 2
+
+def margin_rows(predicted, simulated):
+    point = dict(POINT, by_vin=[dict(POINT["by_vin"][0], margins=[dict(POINT["by_vin"][0]["margins"][0],
+                                                                        gain_margin_low=predicted)])])
+    figures = {"pm": 65.0, "ugf": 3.8e5, "gain_margin_low": simulated}
+    return compare.block_figures(point, "loop_0.0001_2e-11", figures, DATA, "deck")[1:]
+
+
+@pytest.mark.parametrize("predicted, simulated, fails", [
+    (21.0, 21.5, False), (27.0, 21.0, False), (21.0, 27.0, False),
+    (27.05, 21.0, True), (21.0, 27.05, True),
+    (reading.UNBOUNDED, 21.0, True), (21.0, reading.UNBOUNDED, True), (reading.UNBOUNDED, reading.UNBOUNDED, False),
+])
+def test_factor_of_two_gate_on_the_lower_gain_margin(predicted, simulated, fails):
+    assert bool(compare.ratio_failures(margin_rows(predicted, simulated))) == fails
+
+
+def test_worst_lower_gain_margin_takes_an_unbounded_side():
+    rows = margin_rows(21.0, 22.0) + margin_rows(21.0, reading.UNBOUNDED)
+    assert compare.worst(rows)["simulated"] == reading.UNBOUNDED
+
+
+def write_run(folder, loop_gain=True):
+    folder.mkdir()
+    (folder / "regulation-op").write_text(" i-sweep v(vin) v(vout) v(xdut.gate) v(xdut.tap) v(xdut.vref) "
+                                          "v(xdut.xcore.ns)\n 1e-4 2.2 1.2 1.9 0.657 0.657 0.055\n")
+    if loop_gain:
+        (folder / "loop-gain").write_text(" frequency loop_real loop_imag\n 10 -11.9 -0.004\n 100 -11.8 -0.04\n")
+    return folder
+
+
+def test_loop_run_readings(tmp_path):
+    figures = compare.run_readings("loop_0.0001_2e-11", write_run(tmp_path / "run"), 0.02)
+    assert figures["gain_margin_low"] == pytest.approx(20 * math.log10(11.9), abs=1e-3)
+    assert compare.run_readings("dc", tmp_path / "run", 0.02) == {}
+
+
+@pytest.mark.parametrize("kind, loop_gain, floor, message", [
+    ("loop_0.0001_2e-11", False, 0.02, "loop-gain: no such file"),
+    ("dc", True, 0.06, "the loop does not regulate"),
+])
+def test_a_run_without_its_readings_or_out_of_regulation_fails(tmp_path, kind, loop_gain, floor, message):
+    with pytest.raises(InputError, match=message):
+        compare.run_readings(kind, write_run(tmp_path / "run", loop_gain), floor)

@@ -4,6 +4,7 @@ from pathlib import Path
 import jinja2
 
 from cowlregsizer import InputError, write_text
+from cowlregsizer.reading import LOOP_SWEEP
 from cowlregsizer.sizing.prereg_core import xhigh_resistance
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -44,8 +45,7 @@ def write_prereg_core(core, build, templates=None):
     return render("prereg_core.spice.j2", build / "netlist" / "prereg_core.spice", templates, **core_values(core))
 
 
-# the AC sweeps of the loop and psrr benches, in points a decade and Hz
-LOOP_SWEEP = {"points": 20, "start": 10, "stop": 10e9}
+# the AC sweep of the psrr bench, in points a decade and Hz; the loop bench's is the reading's
 PSRR_SWEEP = {"points": 20, "start": 1, "stop": 100e6}
 BENCHES = ("dc", "loop", "psrr", "leak")
 
@@ -115,7 +115,7 @@ def bench_values(sizing):
     nets = ["vout"] + inner_nets(text, "prereg", "xdut")
     return {"bits": sizing.trim_bits, "vout": data["vout"], "trim_temperature": data["trim_temperature"],
             "middle": 2 ** (sizing.trim_bits - 1), "loads": data["loads"], "vins": data["vins"],
-            "line_load": data["line_load"], "core_floor": core_floor(sizing), "psrr_load": data["line_load"],
+            "line_load": data["line_load"], "psrr_load": data["line_load"],
             "psrr_cload": data["capacitances"][0], "node_sets": node_sets(nets), **POWER_UP,
             **SWEEP_STEPS}
 

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cowlregsizer import equations
+from cowlregsizer import equations, reading
+from cowlregsizer.reading import LOOP_SWEEP
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.sizing.operating_point import ea_side_current, operating_point, origin, reference, size_of
 from cowlregsizer.sizing.prereg_core import current_vgs, xhigh_length
@@ -108,6 +109,49 @@ def probe_gain(system, frequencies):
     voltages = np.linalg.solve(stack, np.broadcast_to(rhs, (len(omega), len(rhs)))[..., None])[..., 0]
     vout = voltages[:, _index("vout")]
     return -vout / (vout + 1)
+
+
+def bench_frequencies():
+    """The loop bench's AC sweep, point for point as ngspice steps it."""
+    start, stop, points = LOOP_SWEEP["start"], LOOP_SWEEP["stop"], LOOP_SWEEP["points"]
+    count = int(round(points * math.log10(stop / start))) + 1
+    return start * 10 ** (np.arange(count) / points)
+
+
+def lower_margin(system):
+    """gain_margin_low in dB and the frequency where it is read (None where it is unbounded), from the probe's
+    response over the loop bench's sweep, read as the bench's reading reads it."""
+    frequencies = bench_frequencies()
+    gain = probe_gain(system, frequencies)
+    return reading.gain_margin_low(frequencies.tolist(), gain.real.tolist(), gain.imag.tolist())
+
+
+def dc_solution(conductance, driven):
+    """The DC node voltages with the nodes in driven forced to the values given there."""
+    forced = [NODES.index(node) for node in driven]
+    free = [index for index in range(len(NODES)) if index not in forced]
+    values = np.array(list(driven.values()), dtype=float)
+    voltages = np.zeros(len(NODES))
+    voltages[forced] = values
+    voltages[free] = np.linalg.solve(conductance[np.ix_(free, free)], -conductance[np.ix_(free, forced)] @ values)
+    return dict(zip(NODES, voltages))
+
+
+def dc_paths(conductance):
+    """The DC gains behind the probe's low-frequency reading, each from the nodal model with some nodes driven.
+
+    k is dVref/dVOUT with VOUT driven and VSNS held at 0 V (the tap then sits at 0 V, since M1's gate takes no DC
+    current). forward_gain is the EA's gain from the tap with VREF and its rail held, times the gain from the EA
+    output to VOUT with that output driven and the divider on VOUT. ea_rail_gain is the EA output over VOUT with
+    both EA inputs held, through M3 and M4 and the tail bias VBN.
+
+    With beta1 = R1 / (R0 + R1) and the EA's gain from the tap a, the probe reads at DC
+    T(0) = A beta1 / (1 - A k + A b / a), with A the forward gain and b the rail gain, so |T(0)| is close to
+    beta1 / (k - 1/A - b/a) where the positive path through VREF is the stronger."""
+    ea = dc_solution(conductance, {"tap": 1.0, "vref": 0.0, "vout": 0.0})["eaout"]
+    output = dc_solution(conductance, {"eaout": 1.0})["vout"]
+    return {"k": dc_solution(conductance, {"vout": 1.0, "tap": 0.0})["vref"], "forward_gain": -ea * output,
+            "ea_rail_gain": dc_solution(conductance, {"vout": 1.0, "tap": 0.0, "vref": 0.0})["eaout"]}
 
 
 def margin(system, low=1e2, high=1e9):
@@ -263,15 +307,16 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
              "output": (mn["gm"] + mn["gmb"] + mn["gds"] + 1 / (r0 + r1)) / capacitance,
              "tap": equations.pole(equations.parallel(r0, r1), m1["cgg"] + poly / 2),
              "mirror": m3["gm"] / (m3["cgg"] + m4["cgg"] + m3["cdd"] + m1["cdd"])}
+    system = matrices(devices, branches, r0)
     return {"ea_gain": m1["gm"] * r_ea, "buffer_gain": m7["gm"] * r_buffer, "follower_gain": follower,
             "beta1": r1 / (r0 + r1), "poles": poles, "gm1": m1["gm"], "gm7": m7["gm"], "r_ea": r_ea,
-            "r_buffer": r_buffer, "c_ea": c_ea, "c_gate": c_gate, "system": matrices(devices, branches, r0),
+            "r_buffer": r_buffer, "c_ea": c_ea, "c_gate": c_gate, "system": system, "dc": dc_paths(system[0]),
             "point": point}
 
 
 def compensated(small, cc):
-    """What Cc makes of a loop: the Miller-split poles and the zero in rad/s [22, 23], and the crossover and phase
-    margin of the whole small-signal loop, as a probe at VSNS reads them."""
+    """What Cc makes of a loop: the Miller-split poles and the zero in rad/s [22, 23], and the crossover, phase
+    margin and lower gain margin of the whole small-signal loop, as a probe at VSNS reads them."""
     gm7, c_ea, c_gate = small["gm7"], small["c_ea"], small["c_gate"]
     poles = {"ea_miller": equations.miller_ea_pole(small["r_ea"], math.inf, c_ea, small["buffer_gain"], cc),
              "buffer_miller": gm7 * cc / (c_ea * c_gate + cc * (c_ea + c_gate))}
@@ -281,4 +326,6 @@ def compensated(small, cc):
     capacitance[[eaout, gate], [eaout, gate]] += cc
     capacitance[[eaout, gate], [gate, eaout]] -= cc
     crossover, phase_margin = margin((conductance, capacitance, rhs))
-    return {"poles": poles, "zero": gm7 / cc, "crossover": crossover, "phase_margin": phase_margin}
+    gain_margin_low, frequency = lower_margin((conductance, capacitance, rhs))
+    return {"poles": poles, "zero": gm7 / cc, "crossover": crossover, "phase_margin": phase_margin,
+            "gain_margin_low": gain_margin_low, "gain_margin_low_hz": frequency}

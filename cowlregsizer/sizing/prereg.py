@@ -126,6 +126,29 @@ def choose_cc(block, largest=200.0):
     return margin_rows(block, block.cc_side)
 
 
+def lower_margin_rows(block):
+    """gain_margin_low with the chosen Cc wherever the phase margin is predicted: every corner of the specification
+    at each VIN, and every point of the grid at its own VIN."""
+    spec = block.spec
+    points = [(corner, vin) for corner in spec.corners for vin in spec.vins] + \
+        [(corner, corner.vin) for corner in spec.grid]
+    rows = []
+    for corner, vin in points:
+        cc = mim_capacitance(block.cc_side, block.cc_side, corner.cap)
+        for load in spec.loads:
+            for capacitance in spec.capacitances:
+                loop = compensated(small_signal(block, corner, vin, load, capacitance), cc)
+                rows.append({"corner": corner.name, "vin": vin, "load": load, "capacitance": capacitance,
+                             "gain_margin_low": loop["gain_margin_low"], "frequency": loop["gain_margin_low_hz"]})
+    return rows
+
+
+def check_lower_margin(block):
+    rows = lower_margin_rows(block)
+    require(rows, "lower_margin", block.spec.targets["gain_margin_low"], f", with Cc of {block.cc_side:g} um a side")
+    return rows
+
+
 def size(spec, choices, tables, ea=None):
     with leading(f"{spec.path} and {choices.path}"):
         return _size(spec, choices, tables, ea)
@@ -157,4 +180,5 @@ def _size(spec, choices, tables, ea):
 
     checks = {"headroom": choose_pass_device(block), "quiescent": choose_buffer_ratio(block),
               "window": choose_m7(block), "crossing": check_crossing(block), "margin": choose_cc(block)}
+    checks["lower_margin"] = check_lower_margin(block)
     return block, checks

@@ -35,7 +35,10 @@ def predictions(block, corner, vins):
                 result = compensated(point, cc)
                 margins.append({"load": load, "capacitance": capacitance, "phase_margin": result["phase_margin"],
                                 "crossover_hz": result["crossover"],
-                                "output_pole_hz": point["poles"]["output"] * hertz})
+                                "output_pole_hz": point["poles"]["output"] * hertz,
+                                "gain_margin_low": result["gain_margin_low"],
+                                "gain_margin_low_hz": result["gain_margin_low_hz"], "beta1": point["beta1"],
+                                **point["dc"]})
         figures["by_vin"].append({
             "vin": vin, "ea_gain": small["ea_gain"], "buffer_gain": small["buffer_gain"],
             "follower_gain": small["follower_gain"], "beta1": small["beta1"], "gm1": small["gm1"], "gm7": small["gm7"],

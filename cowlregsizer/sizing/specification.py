@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cowlregsizer import InputError, OutsideTable, kit, known_keys, number, read_file, read_mapping, within
+from cowlregsizer.reading import UNBOUNDED
 from cowlregsizer.sizing import prereg_core
 
 DEFAULTS = Path(__file__).with_name("prereg.yaml")
@@ -20,8 +21,8 @@ XHIGH_MIN_WIDTH = 0.35
 
 SPEC_KEYS = ("limits", "kit", "conditions", "targets")
 CONDITION_KEYS = ("trim_temperature", "temperatures", "vin", "line_load")
-TARGET_KEYS = ("phase_margin", "quiescent_current", "window_margin", "m6_headroom", "crossing_headroom",
-               "crossing_vout")
+TARGET_KEYS = ("phase_margin", "gain_margin_low", "quiescent_current", "window_margin", "m6_headroom",
+               "crossing_headroom", "crossing_vout")
 CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step")
 DEVICE_KEYS = ("type", "width", "length", "count")
 
@@ -218,6 +219,8 @@ def load_spec(path):
     within(values["phase_margin"], f"{field_name}phase_margin", "deg", above=0, most=180)
     within(values["phase_margin"], f"{field_name}phase_margin", "deg", least=least_margin,
            note=f", the specification's phase_margin row in {limits_path}")
+    within(values["gain_margin_low"], f"{field_name}gain_margin_low", "dB", above=0, below=UNBOUNDED,
+           note=", the mark of an unbounded margin")
     within(values["quiescent_current"], f"{field_name}quiescent_current", "A", above=0, most=most_current,
            note=f", the specification's quiescent_current row in {limits_path}")
     within(values["window_margin"], f"{field_name}window_margin", "V", above=0, below=low)
@@ -324,6 +327,7 @@ CHECKS = {
     "window": ("margin", True, "window_margin", 1e3, "mV", "M7's VGS inside the EA output window"),
     "crossing": ("headroom", True, "crossing_headroom", 1.0, "V", "M13's drain room under the native cascode"),
     "margin": ("margin", True, "phase_margin", 1.0, "deg", "phase margin"),
+    "lower_margin": ("gain_margin_low", True, "gain_margin_low", 1.0, "dB", "lower gain margin"),
 }
 
 
