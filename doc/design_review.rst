@@ -146,13 +146,11 @@ Measured on a draft of the block
    * - M4
      - The loop bench's operating point at ss, -40 C, VIN 3.6 V and 0.1 mA landed with the hold engaged.
      - Every bench checks the core current where it measures.
-     - The dc, loop and psrr benches fail where the drop across Rs, and so the core current, is under half its
-       lowest design value (``test_dc_bench_fails_on_a_core_just_under_its_floor``). The hold is not built, so
-       the run signal drives nothing in the block yet and the benches do not read it: in DC the detector can
-       settle with run low while the core runs (found at ff_cold, VIN 3.6 V, in the loop and dc benches, and in
-       one mismatch sample at ff_cold). The hold's check comes with the hold. The loop and the other benches
-       step the sources rather than gmin when Newton's method fails alone, because gmin steps had landed the
-       loop bench at ff_cold, VIN 3.6 V and 5 mA in a solution that does not regulate.
+     - The reading after each run of the dc, loop and psrr benches fails it where the drop across Rs, and so the
+       core current, is under half its lowest design value (``test_dc_bench_fails_on_a_core_just_under_its_floor``).
+       The hold is not built, so the run signal drives nothing in the block yet and the benches do not read it:
+       in DC the detector can settle with run low while the core runs. The hold's check comes with the hold.
+       Since M7 below, no bench solves the block from scratch.
 
 Second review
 -------------
@@ -197,3 +195,66 @@ Second review
      - The sequence reads a copy of M8's current, the PMOS side, which the injection cannot raise.
      - A test of the core on a stepped rail at ss and -40 C, where 10 us at 0.4 V brings run low and keeps it
        low while the injection runs, and the core restarts when the rail returns.
+
+Measured on the block's schematic
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 40
+
+   * - ID
+     - Case
+     - Change
+     - Covered by
+   * - M6
+     - Tian's probe at tt, ss_hot and ff_cold reads a loop gain of about -11 at 10 Hz (21 dB at -180 degrees), and
+       with VSNS held at its closed-loop value VOUT ran away from 1.207 to 1.935 V at ss_hot. Vref follows VOUT
+       through M14, a positive loop, so the closed loop is conditionally stable and a fall of about 21 dB in the
+       gain through VSNS makes it unstable.
+     - The loop bench prints gain_margin_low, the least magnitude above unity where the probe's loop gain crosses
+       -180 degrees (200 dB where it never does). The sizer predicts it from its small-signal model, in which
+       dVref/dVOUT stands against beta1, and holds it at 12 dB at every corner, VIN, load and capacitance.
+     - The project's row gain_margin_low (at least 12 dB, every combination of the phase_margin row), met on the
+       schematic from 20.59 dB (sf_cold, VIN 2.2 V, 5 mA, 20 pF) to 22.67 dB. The sizer's least prediction is
+       20.19 dB at sf_cold, and ``cowlregsizer compare`` holds it to the bench at the fifteen points of the grid.
+       ``tests/test_reading.py`` holds the reading on recorded responses, and ``test_lower_margin_at_tt_by_hand``
+       holds the sizer to a hand calculation from k, beta1 and the forward gain.
+   * - M7
+     - The dc bench at 200 mismatch samples (tt, sf_cold, sf_hot, fs_cold and fs_hot): 12 void at the cold
+       corners, five on the bench's own core check and seven on an overflow of res_xhigh_po's body term in gmin
+       steps, and two on states that cannot be real (VOUT of 14.45 V and 0.953 V). A power-up regulated in every
+       case.
+     - Every bench takes its operating point from a power-up, with node sets on every net of the block at the
+       state that the power-up leaves, and the reading after each run fails it unless the loop regulates where it
+       measured (the tap within 15 mV of Vref, the core current above half its design value, VOUT and the gate of
+       MN inside the rails). The line regulation comes from a power-up at the other end of VIN, not a DC sweep.
+     - The review's 14 samples as fixed cases (``tests/test_samples.py``), each regulating at 1.2053 to
+       1.2196 V trimmed. ``signoff sim`` of the dc, loop and psrr benches with 40 samples at each of the nine
+       corners: 1080 runs, none void, and no gmin step in any log. The fault m11_w_doubled fails vout_low in the
+       sign-off run. The dc bench at the 16 crossings of ``signoff/prereg.crossings.toml`` (``make crossings``)
+       held every dc row: VOUT 1.1983 to 1.2160 V trimmed, quiescent current at most 27.3 uA.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 36 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - F2
+     - Regulation windows set around the sizer's nominal point would void the faulted runs of m11_w_doubled,
+       whose Vref is about 13 % low, instead of failing its row, and applied at EN-low points they would fail a
+       sound design's EN-low state on five counts.
+     - A planted fault goes uncaught
+     - The windows apply only where the block is enabled and regulating, and are relative to the run's own Vref
+       and VIN. EN-low points check the gate at VSS, the core current under a floor and VOUT between 0 and its
+       target.
+     - In part. The dc, loop and psrr benches read the windows after each run, and m11_w_doubled fails vout_low
+       in the sign-off run. The leak bench checks only that the gate of MN is at VSS; its EN-low checks come with
+       the start-up sequence (pending row stretch:disabled_leakage).

@@ -7,8 +7,8 @@ buffer on VIN (M5, M6, M7 and R3), which drives the gate of the native source fo
 splits the EA and buffer poles. A binary trim at the foot of the divider sets VOUT once, in production at 27 C.
 
 The start-up hold (a series switch on M7, a replica of its VGS, switched pull-ups) is not built yet. The block runs
-without it, so its benches start from an operating point near the regulating one, and the core's run signal drives
-nothing in the block yet.
+without it, so its benches take their operating point from a power-up of the block (`Operating points`_), and the
+core's run signal drives nothing in the block yet.
 
 Ports
 -----
@@ -71,6 +71,7 @@ conditions.temperatures         C      a list of distinct temperatures, each ins
 conditions.vin                  V      the specification's VIN range (2.2 to 3.6 V)
 conditions.line_load            A      the specification's load range (0.1 to 5 mA)
 targets.phase_margin            deg    at least the phase_margin row (45), at most 180
+targets.gain_margin_low         dB     above 0, under 200 (the value that marks an unbounded margin)
 targets.quiescent_current       A      above 0, at most the quiescent_current row (30 uA)
 targets.window_margin           V      above 0, under the vout_low row
 targets.m6_headroom             V      above 0, under the lowest VIN
@@ -121,16 +122,174 @@ The loop bench holds this model to ngspice at every corner of the specification,
 every process corner and temperature of the grid (`Loop, PSRR and leakage benches`_, `Predictions beside
 ngspice`_).
 
+The lower gain margin
+~~~~~~~~~~~~~~~~~~~~~
+
+The core and the EA run from VOUT, so VOUT reaches the EA by two paths besides the divider. Vref follows VOUT
+through the output resistance of M14 and the PMOS side of the beta multiplier and drives M2, which is a positive
+path. The EA output follows its own rail, which is a negative path through the buffer and MN. The positive path is
+the stronger, so the loop gain that a probe at VSNS reads is negative at low frequency. The loop is then
+conditionally stable, and it turns unstable if the gain through VSNS falls far enough. The lower gain margin
+(gain_margin_low) is the least magnitude above unity at which the probe's loop gain crosses -180 degrees, in dB.
+The response at the lowest frequency of the sweep stands for DC, and a loop gain that never crosses is given as
+200 dB.
+
+At DC the probe reads::
+
+    T(0)   = A beta1 / (1 - A k + A b / a)
+    |T(0)| = beta1 / (k - 1/A - b/a)        where A k > 1 + A b / a
+
+A is the forward gain from the tap to VOUT, beta1 = R1 / (R0 + R1), k = dVref/dVOUT, a is the EA's gain from the
+tap and b is the gain from VOUT to the EA output with both EA inputs held. A lies between 1500 and 2200, so the
+margin is set by k against the EA's rail gain referred to its input (b/a). At tt, 27 C, VIN 2.2 V, 0.1 mA and
+20 pF, k is 0.0619, b/a is 0.0106 and beta1 is 0.583, which gives 21.2 dB. Without the rail path the same figures
+would give 19.5 dB.
+
+The sizer reads the margin from the probe response of its small-signal model with the chosen Cc, at the loop
+bench's frequencies (10 Hz to 10 GHz, 20 points a decade) and with the reading that signoff runs after the loop
+bench (``cowlregsizer.reading.gain_margin_low``). It does so at every corner, VIN, load and capacitance of the
+phase margin and at every point of the grid, and stops with one line naming the worst point where the least
+prediction is under ``targets.gain_margin_low``. Beside each phase margin, ``sizing.json`` holds:
+
+================== ===== ===========================================================================================
+Field              Unit  Meaning
+================== ===== ===========================================================================================
+gain_margin_low    dB    the prediction, 200 where the margin is unbounded
+gain_margin_low_hz Hz    the frequency where it is read, null where the margin is unbounded
+k                  V/V   Vref with VOUT driven by 1 V and VSNS held at 0 V, from the model's DC solution
+beta1              V/V   R1 / (R0 + R1) at the corner's trim code
+forward_gain       V/V   the EA output per volt at the tap (VREF and VOUT held), times VOUT per volt at the EA output
+ea_rail_gain       V/V   the EA output per volt on VOUT, with the tap and VREF held (b)
+================== ===== ===========================================================================================
+
+``test_lower_margin_at_tt_by_hand`` computes abs(T(0)) from these fields and the lumped EA gain (``ea_gain``,
+gm1 times the EA's output resistance) at tt and holds it to the sizer's prediction within 10 %. Leaving out the
+rail path reads 17 % low there, and a factor of 2 fails by far.
+
+The sizer's figures below are from ``cowlregsizer size spec/prereg.toml`` with the sizing above, and the bench's
+from ``signoff run signoff/prereg.toml`` on the schematic (the least of the eight combinations of each corner, each
+at 5 mA). At every corner the sizer's least margin is read at 10 Hz, at 5 mA and 100 pF, and the margin moves by less than 0.15 dB over the VINs, loads and
+capacitances, since 10 Hz lies far under every pole of the loop.
+
+=========== ================= ====================== ====== =================
+Corner      Least, sizer (dB) At (VIN, load, CL)     k      Least, bench (dB)
+=========== ================= ====================== ====== =================
+tt          21.19             2.2 V, 5 mA, 100 pF    0.0619 21.54
+ss_cold     21.10             2.2 V, 5 mA, 100 pF    0.0663 21.62
+ss_hot      20.59             3.6 V, 5 mA, 100 pF    0.0674 20.98
+ff_cold     21.24             3.6 V, 5 mA, 100 pF    0.0605 21.56
+ff_hot      20.93             3.6 V, 5 mA, 100 pF    0.0608 21.13
+sf_cold     20.19             3.6 V, 5 mA, 100 pF    0.0659 20.59
+sf_hot      20.51             3.6 V, 5 mA, 100 pF    0.0624 20.75
+fs_cold     22.10             2.2 V, 5 mA, 100 pF    0.0619 22.53
+fs_hot      20.69             2.2 V, 5 mA, 100 pF    0.0676 21.02
+=========== ================= ====================== ====== =================
+
+The least is 20.19 dB at sf_cold, VIN 3.6 V, 5 mA and 100 pF, against the target of 12 dB.
+``cowlregsizer compare`` holds the prediction to the loop bench at the fifteen points of the grid, where the sizer
+reads 0.2 to 0.6 dB under ngspice (worst ratio of the linear magnitudes 0.935, at ss, -40 C, 5 mA and 100 pF).
+
+Operating points
+----------------
+
+The block's DC equations have solutions besides the regulating one: the state with no current in the core, states
+with VOUT parked near 0.75 V, and states that cannot be real (VOUT of 14.45 V on a 3.6 V input). ngspice's
+convergence aids land in them, and the gmin steps on the way overflow the body term of res_xhigh_po, which prints
+an 'Error:' line and voids a run under signoff. The dc, loop and psrr benches therefore never solve the block from
+scratch. Each analysis starts from the state that a power-up leaves:
+
+#. A transient with every node at zero (``uic``) ramps VIN from 0 V in 10 us with EN following it, applies the
+   bench's load from 20 to 30 us, once VOUT has come up, and runs to 200 us.
+#. The voltage of every net of the block at 200 us goes into a parameter, one for each net (40 of them, listed by
+   ``cowlregsizer.netlist.inner_nets`` from the rendered netlists), and each net carries a node set on its
+   parameter. ``alterparam`` and ``reset`` apply them, and ``reset`` also brings back the corner's temperature.
+#. The next ``op`` or DC sweep starts from those node sets and converges in Newton's method alone.
+
+A bench runs this twice: once at 27 C and the middle code, from which the trim search sweeps the code up and
+down, and once at the corner's temperature and the code found. A DC sweep of VIN from 3.6 V at sf_cold failed
+Newton's method at every point below about 3.4 V and fell back on gmin steps, so the dc bench reads the line
+regulation from two more power-ups, one at each end of the VIN range. The load and the code are swept by DC from
+the power-up's state, the load in steps of 0.1 mA.
+
+Where the block regulates, each bench writes the nets that show it (``regulation-LABEL``, by ``wrdata``) and
+signoff runs ``cowlregsizer read BENCH FOLDER`` after the run (the bench's ``post``). The reading fails the run
+unless, at every point:
+
+================ ==========================================================================================
+Quantity         Window
+================ ==========================================================================================
+tap against Vref within 15 mV on either side
+drop across Rs   at least half the least design value of any corner (28.05 mV), so the core current is too
+VOUT             above 0 V and under VIN
+gate of MN       above 0 V and under VIN
+================ ==========================================================================================
+
+The windows follow the run's own Vref and VIN, not the sizer's nominal point, so a fault that moves VOUT fails its
+row instead of voiding the run. The fault m11_w_doubled (Vref about 13 % low) now fails vout_low in the
+sign-off run. The tap window holds the EA's offset (3 sigma of 6 mV by the ea_offset row) and its systematic part
+(2.3 mV at sf_cold). Over 40 mismatch samples at sf_cold the tap sat at most 8.2 mV from Vref, while VOUT parked
+at 0.95 V, as in one of the review's samples, would put the tap about 100 mV under Vref. ``tests/test_reading.py`` holds each window with cases just inside
+and just outside on both sides.
+
+The mismatch samples of the dc bench that the design review's Monte Carlo found void or on a state that cannot
+be real (sf_cold seeds 7105, 7109, 7122, 7127, 7132 and 7133, fs_cold seeds 7105, 7111, 7113, 7116, 7124, 7126,
+7132 and 7133) are fixed cases in ``tests/cases/dc_samples.toml``, each run as signoff builds a sample
+(``tests/test_samples.py``). Every one finishes with no error, regulates, and lands at 1.2053 to 1.2196 V trimmed,
+with the code found at 27 C within 7.43 mV of 1.20 V.
+
+Mismatch and PVT crossings
+--------------------------
+
+``signoff sim signoff/prereg.toml dc loop psrr --schematic --samples 40`` at each of the nine corners ran
+360 mismatch samples of each bench (1080 in all). None was void, no log shows a gmin step, and every run passed the
+reading. Over those samples the trimmed VOUT of the dc bench lay between 1.1972 and 1.2216 V, the quiescent current
+reached 28.29 uA (ss_hot), the loop bench's phase margin fell to 52.1 degrees (ss_hot, 0.1 mA, 100 pF, the
+corner's VIN) and its gain_margin_low to 19.61 dB (fs_hot), and psrr_10k to 47.4 dB (ff_hot). These samples ran
+before the line regulation took a power-up at each end of VIN, so their line_reg at tt (VIN 3.0 V) is not the
+row's figure.
+
+Beyond the locked corners, ``make crossings`` runs the dc bench on the schematic at the crossings of
+``signoff/prereg.crossings.toml``: each process at -40 and 85 C with the resistor and capacitor corner opposite to
+the lock's pairing (ss with high, ff with low, tt, sf and fs with each), 16 in all, each at VIN 2.2 and 3.6 V for
+the rows that run at both. Every run finished with no error and no gmin step, regulated, and held every dc row:
+
+=============== ============ ============ ========= ========== =========
+Crossing        VOUT least   VOUT most    Load reg  Line reg   Iq most
+                (V)          (V)          (mV)      (mV/V)     (uA)
+=============== ============ ============ ========= ========== =========
+ss_cold_high    1.2064       1.2073       0.30      0.47       15.23
+ss_hot_high     1.1983       1.1996       0.42      0.61       19.54
+ff_cold_low     1.2115       1.2124       0.28      0.46       21.73
+ff_hot_low      1.2089       1.2102       0.43      0.65       27.33
+tt_cold_low     1.2053       1.2158       0.27      0.47       20.95
+tt_cold_high    1.2127       1.2136       0.29      0.44       15.72
+tt_hot_low      1.2019       1.2118       0.40      0.65       26.50
+tt_hot_high     1.2043       1.2055       0.43      0.58       19.83
+sf_cold_low     1.2142       1.2152       0.30      0.52       20.92
+sf_cold_high    1.2150       1.2160       0.32      0.49       15.67
+sf_hot_low      1.2099       1.2113       0.48      0.73       26.46
+sf_hot_high     1.2051       1.2066       0.52      0.67       19.74
+fs_cold_low     1.2083       1.2092       0.28      0.47       21.02
+fs_cold_high    1.2114       1.2123       0.29      0.43       15.76
+fs_hot_low      1.2081       1.2092       0.39      0.59       26.83
+fs_hot_high     1.2083       1.2094       0.40      0.54       20.09
+=============== ============ ============ ========= ========== =========
+
+The line regulation is that of the run at the crossing's own VIN (3.6 V cold, 2.2 V hot). At tt with low
+resistance the trim search finds code 19 at VIN 2.2 V and 18 at 3.6 V, which is the spread of VOUT there. The same
+crossings with the older library under ``libs.tech/ngspice``, which applies res_xhigh_po's temperature slope, are
+not run yet (pending row ``cowlregsizer:crossings``).
+
 Predictions beside the dc bench
 -------------------------------
 
-The dc bench (``build/benches/dc.sp``) searches the trim code at 27 C in the corner's process and sample, sweeping
-the code up and down from the middle code, goes back to the corner's temperature, and prints VOUT over the loads
-at the run's VIN, the line regulation at 1 mA from 2.2 to 3.6 V, the quiescent current (VIN current less the load,
-the greater of the two loads), the untrimmed VOUT at the middle code less 1.20 V, the code, and the least voltage
-across Rs that it read (core_drop, in mV). It fails where that voltage, and so the core current, is under half its
-lowest predicted value at any point it reads; ``test_dc_bench_fails_on_a_core_just_under_its_floor`` sets the
-floor 1 % above and 1 % under the drop it reads at tt.
+The dc bench (``build/benches/dc.sp``) searches the trim code at 27 C in the corner's process and sample, goes
+back to the corner's temperature, and prints the least and greatest VOUT over the loads at the run's VIN
+(vout_min, vout_max), the load regulation between 0.1 and 5 mA, the line regulation at 1 mA from 2.2 to 3.6 V,
+the quiescent current (VIN current less the load, the greater of the two loads), the untrimmed VOUT at the middle
+code less 1.20 V (vout_raw), the code, the error of the code found at 27 C (trim_error, mV) and the least voltage
+across Rs that it read (core_drop, mV). ``test_dc_bench_fails_on_a_core_just_under_its_floor`` holds the reading
+to a floor 1 % above and 1 % under the drop that the bench reads at tt.
 
 The figures below are from ``signoff run signoff/prereg.toml`` on the schematic (the block has no layout yet) and
 from the sizing above. The sizer predicts the trimmed VOUT at the light load and the quiescent current at the
@@ -141,23 +300,23 @@ Corner      VIN   Trim code, bench  VOUT, bench (V)    VOUT, sizer (V) Load reg 
             (V)   / sizer                                              (mV)      (mV/V)        sizer (uA)
 =========== ===== ================= ================== =============== ========= ============= ===============
 tt          2.2   20 / 19           1.2017 to 1.2020   1.1993          0.35      0.53          17.06 / 17.52
-tt          3.6   20 / 19           1.2025 to 1.2027   1.1993          0.26      0.53          20.30 / 19.92
+tt          3.6   20 / 19           1.2025 to 1.2027   1.1993          0.27      0.53          20.30 / 19.92
 ss_cold     2.2   15 / 14           1.2108 to 1.2111   1.2049          0.28      0.50          16.38 / 17.37
 ss_cold     3.6   15 / 14           1.2116 to 1.2118   1.2049          0.21      0.50          20.36 / 20.19
 ss_hot      2.2   15 / 14           1.2062 to 1.2066   1.2064          0.40      0.66          22.06 / 22.97
 ss_hot      3.6   15 / 14           1.2071 to 1.2075   1.2064          0.32      0.66          26.20 / 25.80
 ff_cold     2.2   24 / 23           1.2119 to 1.2122   1.2071          0.30      0.44          13.17 / 13.42
-ff_cold     3.6   24 / 23           1.2125 to 1.2127   1.2071          0.21      0.44          16.30 / 15.51
+ff_cold     3.6   24 / 23           1.2125 to 1.2127   1.2071          0.21      0.44          16.31 / 15.51
 ff_hot      2.2   24 / 23           1.2057 to 1.2062   1.2076          0.46      0.59          17.64 / 17.65
 ff_hot      3.6   24 / 23           1.2066 to 1.2070   1.2076          0.34      0.59          20.45 / 19.74
-sf_cold     2.2   26 / 25           1.2139 to 1.2139   1.2052          0.02      0.50          14.44 / 15.01
+sf_cold     2.2   26 / 25           1.2136 to 1.2139   1.2052          0.30      0.50          14.44 / 15.01
 sf_cold     3.6   26 / 25           1.2143 to 1.2146   1.2052          0.22      0.50          17.90 / 17.40
 sf_hot      2.2   26 / 25           1.2065 to 1.2070   1.2041          0.50      0.69          19.37 / 19.78
-sf_hot      3.6   26 / 25           1.2076 to 1.2080   1.2041          0.36      0.69          22.59 / 22.18
-fs_cold     2.2   13 / 12           1.2133 to 1.2136   1.2101          0.28      0.45          14.63 / 15.19
-fs_cold     3.6   13 / 12           1.2140 to 1.2142   1.2101          0.21      0.45          18.00 / 17.59
+sf_hot      3.6   26 / 25           1.2076 to 1.2080   1.2041          0.37      0.69          22.59 / 22.18
+fs_cold     2.2   13 / 12           1.2133 to 1.2136   1.2101          0.28      0.44          14.63 / 15.19
+fs_cold     3.6   13 / 12           1.2140 to 1.2142   1.2101          0.21      0.44          18.01 / 17.59
 fs_hot      2.2   13 / 12           1.2116 to 1.2120   1.2157          0.39      0.56          19.79 / 20.09
-fs_hot      3.6   13 / 12           1.2124 to 1.2127   1.2157          0.30      0.56          22.99 / 22.49
+fs_hot      3.6   13 / 12           1.2124 to 1.2127   1.2157          0.31      0.56          22.99 / 22.49
 =========== ===== ================= ================== =============== ========= ============= ===============
 
 The bench finds a code one above the sizer's at every corner, because the tables put Vref about 0.5 % above
@@ -175,8 +334,8 @@ Loop, PSRR and leakage benches
 
 Each bench is a plain ngspice deck rendered from the sizing by ``cowlregsizer netlist`` into ``build/benches/``.
 The loop and psrr benches first search the trim code as the dc bench does (at 27 C and 1 mA) and measure at that
-code. Every bench that measures the running block reads the drop across Rs where it measures and fails where the
-core current is under half its lowest design value (M4).
+code, from a power-up at the corner's temperature (`Operating points`_). The reading after each run checks that
+the loop regulated where the bench measured.
 
 ======= =========================================== ==================================================================
 Bench   Conditions                                  Prints
@@ -187,8 +346,9 @@ loop    VIN 2.2 and 3.6 V, 0.1 and 5 mA, 20 and     pm (degrees), ugf (Hz) and g
                                                     10 GHz, T = (Tv Ti - 1) / (Tv + Ti + 2). pm is 180 degrees plus
                                                     T's phase at the last fall of abs(T) through 1, and the gain
                                                     margin is read where the phase next reaches -180 degrees. The
-                                                    low-frequency gain, which the core's paths through VOUT flip
-                                                    (DR1), is not printed
+                                                    reading after the run prints gain_margin_low (dB) from the
+                                                    response that the bench writes (`The lower gain margin`_). Where
+                                                    no row sets them, the load and capacitance are 0.1 mA and 100 pF
 psrr    VIN 2.2 V, 1 mA, 20 pF                      psrr_10k and psrr_low (at 1 Hz), -20 log10 of VOUT over VIN, EN
                                                     following VIN
 leak    EN at VSS, VIN 3.6 V, no load               i_off (nA), the VIN current at the DC solution, which is where
@@ -277,16 +437,11 @@ simulates. Vref follows the ratio R2 / Rs and moves only through D0's share, by 
 Known limits
 ------------
 
-- The block has DC solutions other than the regulating one. A lone ``op`` at the middle code once landed with
-  VOUT at 0.84 V and Vref at a non-physical value at fs_hot, so the bench steps the code, the load and VIN by DC
-  sweeps that start from the regulating solution, with node sets on the core, the EA and the buffer.
-- The benches' solutions from scratch are sensitive to ngspice's convergence aids. The dc and psrr benches take a
-  solution at the trim temperature and again at the corner's before each sweep; the loop bench also steps the
-  sources instead of gmin. Under gmin steps, R3's res_xhigh_po model can print an 'Error:' line (a power
-  overflowing in its body term) that ngspice recovers from, and signoff voids such a run; this happens in the
-  fault m11_w_doubled's run at sf_cold and VIN 2.2 V (pending row prereg:faults:m11_w_doubled, with
-  ``test_m11_w_doubled_fails_vout_low`` standing in), and in some mismatch samples at corners other than tt under
-  ``signoff sim``.
+- The benches' operating points come from a power-up transient and node sets on the block's 40 nets. A net
+  added to the block is listed by the netlister from the rendered netlists, but the regulation files name
+  ``xdut.tap``, ``xdut.vref``, ``xdut.gate`` and ``xdut.xcore.ns``, so a renamed net must be renamed there too.
+- The leak bench still solves its EN-low state by ``op``, and at ff_hot it passes through dynamic gmin steps,
+  which complete. Its EN-low checks come with the start-up sequence.
 - The fault m11_w_doubled (a second M11 in parallel) lowers Vref by about 13 %. The trim, sized for the process,
   resistor corners and mismatch alone, absorbs that at tt, but not at sf, where VOUT falls to 1.10 V and
   vout_low fails.

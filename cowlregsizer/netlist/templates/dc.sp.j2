@@ -19,10 +19,6 @@ XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 pr
 
 op
 {{ regulating("vdd") }}
-let line_first = v(vout)
-set line_first = "$&line_first"
-let vin_read = v(vin)
-set vin_read = "$&vin_read"
 
 * VOUT and the quiescent current over load, at this VIN
 dc iload {{ loads[0] }} {{ loads[-1] }} {{ "%g" % ((loads[-1] - loads[0]) / load_steps) }}
@@ -51,18 +47,21 @@ end
 let vout_raw = vecmax((abs(v(code) - {{ middle }}) lt 0.5) * v(vout)) - {{ vout }}
 set vout_raw = "$&vout_raw"
 
-* line regulation at the line load and the code found: a power-up at the other end of the VIN range, since a DC
-* sweep of VIN leaves Newton's method for gmin steps at every point
-if $vin_read > {{ "%g" % ((vins[0] + vins[-1]) / 2) }}
-  alterparam cw_vin={{ vins[0] }}
-else
-  alterparam cw_vin={{ vins[-1] }}
-end
+* line regulation at the line load and the code found, from a power-up at each end of the VIN range, since a DC
+* sweep of VIN leaves Newton's method for gmin steps
+{% for end, label in ((vins[0], "low"), (vins[-1], "high")) %}
+alterparam cw_vin={{ end }}
 reset
 {{ power_up() }}
 op
-{{ regulating("line") }}
-let line_step = v(vout) - $line_first
+{{ regulating("line-" ~ label) }}
+{% if loop.first %}
+let line_low = v(vout)
+set line_low = "$&line_low"
+{% else %}
+let line_step = v(vout) - $line_low
+{% endif %}
+{% endfor %}
 
 * the spread row reads mean plus 3 sigma of vout_raw, so it is printed against the target VOUT
 let vout_raw = $vout_raw

@@ -43,7 +43,9 @@ A cell or block is signed off only where `signoff run signoff/prereg.toml` print
 | `python -m cowlregsizer netlist` | from the sizing: `build/netlist/prereg_ea.spice` (the LVS reference), `build/netlist/prereg_core.spice`, `build/prereg/prereg.spice` (the block's schematic with the core), `build/benches/ea.sp`, and the block's benches `dc.sp`, `loop.sp`, `psrr.sp` and `leak.sp` under `build/benches/` |
 | `python -m cowlregsizer layout` | `build/gds/prereg_ea.gds`, from the sizing |
 | `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
-| `python -m cowlregsizer compare` (`make compare`) | `build/reports/compare.md`: Ib and Vref of the core, and the block's EA gain, EA, buffer and output poles, VOUT at the middle code and phase margin, predicted beside ngspice at five process corners and three temperatures, failing on a ratio outside 0.5 to 2; `--core` runs the core's part alone into `build/reports/compare_core.md` |
+| `python -m cowlregsizer compare` (`make compare`) | `build/reports/compare.md`: Ib and Vref of the core, and the block's EA gain, EA, buffer and output poles, VOUT at the middle code, phase margin and lower gain margin, predicted beside ngspice at five process corners and three temperatures, failing on a ratio outside 0.5 to 2; `--core` runs the core's part alone into `build/reports/compare_core.md` |
+| `python -m cowlregsizer read BENCH FOLDER` | nothing: run by `signoff` after each run of the dc, loop and psrr benches, it fails the run unless the loop regulated where the bench measured, and prints the loop bench's gain_margin_low |
+| `make crossings` | `build/signoff/prereg-crossings.sim.dc/`: the dc bench on the schematic at the PVT crossings of `signoff/prereg.crossings.toml`, beyond the locked corners; run outside CI |
 
 Every command takes `--build FOLDER` (default `build`), which must come before the subcommand, as in `python -m cowlregsizer --build FOLDER size spec/prereg.toml`. The paths above then lie under FOLDER in place of `build/`, and `make BUILD=FOLDER` passes it on.
 
