@@ -179,11 +179,10 @@ def split_netlist(sizing, folder):
     return write_text(Path(folder) / "prereg_split.spice", text).resolve()
 
 
-def header(library, process, temperature, netlists, parameters):
-    """What signoff puts before a bench: the corner's models, the cells, the temperature and the parameters."""
+def header(library, process, temperature, netlists, vdd):
+    """What signoff puts before a bench: the corner's models, the cells, the temperature and the supply."""
     lines = [f".lib {library} {process}"] + [f".include {path}" for path in netlists]
-    lines.append(f".temp {temperature:g}")
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines += [f".temp {temperature:g}", f".param vdd={vdd}"]
     return "\n".join(lines)
 
 
@@ -223,13 +222,13 @@ def block_decks(sizing, build, folder=None, points=None):
         decks.append((point, "stages", stage, STAGE_FIGURES))
         netlists = (ea_netlist, schematic)
         dc = write_bench("dc", sizing, run_folder(folder / "dc") / "dc.sp",
-                         header(library, point["process"], point["temperature"], netlists, {"vdd": vin}))
+                         header(library, point["process"], point["temperature"], netlists, vin), {"vdd": vin})
         decks.append((point, "dc", dc, ("vout_raw",)))
         for margin in point["by_vin"][0]["margins"]:
             label = f"loop_{margin['load']:g}_{margin['capacitance']:g}"
             deck = write_bench("loop", sizing, run_folder(folder / label) / "loop.sp",
-                               header(library, point["process"], point["temperature"], netlists,
-                                      {"vdd": vin, "iload": margin["load"], "cload": margin["capacitance"]}))
+                               header(library, point["process"], point["temperature"], netlists, vin),
+                               {"vdd": vin, "iload": margin["load"], "cload": margin["capacitance"]})
             decks.append((point, label, deck, ("pm", "ugf")))
     return decks
 

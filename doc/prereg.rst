@@ -187,7 +187,8 @@ fs_hot      20.69             2.2 V, 5 mA, 100 pF    0.0676 21.02
 
 The least is 20.19 dB at sf_cold, VIN 3.6 V, 5 mA and 100 pF, against the target of 12 dB.
 ``cowlregsizer compare`` holds the prediction to the loop bench at the fifteen points of the grid, where the sizer
-reads 0.2 to 0.6 dB under ngspice (worst ratio of the linear magnitudes 0.935, at ss, -40 C, 5 mA and 100 pF).
+reads 0.2 to 0.6 dB under ngspice (worst ratio of the linear magnitudes 0.937, at ss, -40 C, 0.1 mA and 100 pF,
+in ``doc/reports/compare.md``).
 
 Operating points
 ----------------
@@ -245,8 +246,8 @@ Mismatch and PVT crossings
 reading. Over those samples the trimmed VOUT of the dc bench lay between 1.1972 and 1.2216 V, the quiescent current
 reached 28.29 uA (ss_hot), the loop bench's phase margin fell to 52.1 degrees (ss_hot, 0.1 mA, 100 pF, the
 corner's VIN) and its gain_margin_low to 19.61 dB (fs_hot), and psrr_10k to 47.4 dB (ff_hot). These samples ran
-before the line regulation took a power-up at each end of VIN, so their line_reg at tt (VIN 3.0 V) is not the
-row's figure.
+before the line regulation took a power-up at each end of VIN, so their line_reg at tt (VIN 3.0 V) spans only
+3.0 to 2.2 V.
 
 Beyond the locked corners, ``make crossings`` runs the dc bench on the schematic at the crossings of
 ``signoff/prereg.crossings.toml``: each process at -40 and 85 C with the resistor and capacitor corner opposite to
@@ -259,26 +260,25 @@ Crossing        VOUT least   VOUT most    Load reg  Line reg   Iq most
 =============== ============ ============ ========= ========== =========
 ss_cold_high    1.2064       1.2073       0.30      0.47       15.23
 ss_hot_high     1.1983       1.1996       0.42      0.61       19.54
-ff_cold_low     1.2115       1.2124       0.28      0.46       21.73
+ff_cold_low     1.2115       1.2124       0.28      0.47       21.73
 ff_hot_low      1.2089       1.2102       0.43      0.65       27.33
-tt_cold_low     1.2053       1.2158       0.27      0.47       20.95
+tt_cold_low     1.2053       1.2158       0.27      0.46       20.95
 tt_cold_high    1.2127       1.2136       0.29      0.44       15.72
-tt_hot_low      1.2019       1.2118       0.40      0.65       26.50
+tt_hot_low      1.2019       1.2118       0.40      0.63       26.50
 tt_hot_high     1.2043       1.2055       0.43      0.58       19.83
 sf_cold_low     1.2142       1.2152       0.30      0.52       20.92
 sf_cold_high    1.2150       1.2160       0.32      0.49       15.67
 sf_hot_low      1.2099       1.2113       0.48      0.73       26.46
 sf_hot_high     1.2051       1.2066       0.52      0.67       19.74
-fs_cold_low     1.2083       1.2092       0.28      0.47       21.02
+fs_cold_low     1.2083       1.2092       0.28      0.46       21.02
 fs_cold_high    1.2114       1.2123       0.29      0.43       15.76
 fs_hot_low      1.2081       1.2092       0.39      0.59       26.83
 fs_hot_high     1.2083       1.2094       0.40      0.54       20.09
 =============== ============ ============ ========= ========== =========
 
-The line regulation is that of the run at the crossing's own VIN (3.6 V cold, 2.2 V hot). At tt with low
-resistance the trim search finds code 19 at VIN 2.2 V and 18 at 3.6 V, which is the spread of VOUT there. The same
-crossings with the older library under ``libs.tech/ngspice``, which applies res_xhigh_po's temperature slope, are
-not run yet (pending row ``cowlregsizer:crossings``).
+At tt with low resistance the trim search finds code 19 at VIN 2.2 V and 18 at 3.6 V, which is the spread of VOUT
+there. The same crossings with the older library under ``libs.tech/ngspice``, which applies res_xhigh_po's
+temperature slope, are not run yet (pending row ``cowlregsizer:crossings``).
 
 Predictions beside the dc bench
 -------------------------------
@@ -399,7 +399,7 @@ that made it. For the block, at each of the five process corners and three tempe
   ``buffer_held``), and the output stage from the gate of MN to VOUT with the divider, 0.1 mA and 20 pF (the
   sizer's output pole). The deck fails where a stage's free node sits more than 5 mV from the block's;
 - VOUT at the middle code, from the dc bench;
-- the phase margin at the four loads and capacitances, from the loop bench.
+- the phase margin and gain_margin_low at the four loads and capacitances, from the loop bench.
 
 ngspice's ``.pz`` cannot serve these decks: on the block it returned hundreds of roots, some in the right
 half-plane and others repeated at exactly 1e8 rad/s in imaginary part, and on a lone prereg_ea it gave up at its
@@ -420,6 +420,7 @@ buffer pole      1.227        tt, 85 C                  no
 output pole      1.082        ff, 85 C                  yes
 VOUT             1.017        ff, 85 C                  yes
 phase margin     0.966        sf, -40 C, 0.1 mA, 100 pF yes
+gain_margin_low  0.937        ss, -40 C, 0.1 mA, 100 pF yes
 ================ ============ ========================= ==============
 
 The gate is a ratio of 0.5 to 2 on every figure, and the project's aim is 10 %. The EA and buffer poles miss the

@@ -231,3 +231,11 @@ def test_output_pole_beside_a_hand_calculation(tmp_path):
     print(f"output pole: ngspice {output['simulated']:.4g} Hz, by hand {output['hand']:.4g} Hz, "
           f"sizer {output['predicted']:.4g} Hz")
     assert output["simulated"] == pytest.approx(output["hand"], rel=0.05)
+
+
+def test_bench_parameters_follow_the_deck_defaults(tmp_path):
+    # ngspice keeps the last .param of a name, so a corner's load must come after the loop bench's own default
+    sizing = sizing_file.read_sizing(SIZING)
+    lines = netlist.write_bench("loop", sizing, tmp_path / "loop.sp", "", {"iload": 0.005}).read_text().splitlines()
+    assert lines[-1] == ".end"
+    assert lines.index(".param iload=0.005") > lines.index(".param iload=100u cload=100p")

@@ -120,10 +120,17 @@ def bench_values(sizing):
             **SWEEP_STEPS}
 
 
-def write_bench(name, sizing, path, header=""):
-    """One bench of the block; header holds the models, cells and parameters where signoff does not supply them."""
+def write_bench(name, sizing, path, header="", parameters=None):
+    """One bench of the block; header holds the models and cells where signoff does not supply them, and parameters
+    go after the deck's own, as signoff puts a corner's, so that they win over the deck's defaults."""
     sweep = LOOP_SWEEP if name == "loop" else PSRR_SWEEP
-    return render(f"{name}.sp.j2", path, header=header, **sweep, **bench_values(sizing))
+    text = environment.get_template(f"{name}.sp.j2").render(header=header, **sweep, **bench_values(sizing))
+    if parameters:
+        body, end = text.rstrip().rsplit("\n", 1)
+        if end.strip().lower() != ".end":
+            raise InputError(f"{name}.sp.j2: the deck does not end with .end")
+        text = body + "\n" + "".join(f".param {key}={value}\n" for key, value in parameters.items()) + end + "\n"
+    return write_text(path, text)
 
 
 def schematic_text(sizing, **variant):

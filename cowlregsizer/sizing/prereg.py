@@ -94,18 +94,24 @@ def check_crossing(block):
     return rows
 
 
+def loop_rows(block, side, points, read):
+    """One row for each corner and VIN of points, load and capacitance, with what read takes of the loop there with
+    a square Cc of side um."""
+    rows = []
+    for corner, vin in points:
+        cc = mim_capacitance(side, side, corner.cap)
+        for load in block.spec.loads:
+            for capacitance in block.spec.capacitances:
+                loop = compensated(small_signal(block, corner, vin, load, capacitance), cc)
+                rows.append({"corner": corner.name, "vin": vin, "load": load, "capacitance": capacitance,
+                             **read(loop)})
+    return rows
+
+
 def margin_rows(block, side):
     spec = block.spec
-    rows = []
-    for corner in spec.corners:
-        cc = mim_capacitance(side, side, corner.cap)
-        for vin in spec.vins:
-            for load in spec.loads:
-                for capacitance in spec.capacitances:
-                    loop = compensated(small_signal(block, corner, vin, load, capacitance), cc)
-                    rows.append({"corner": corner.name, "vin": vin, "load": load, "capacitance": capacitance,
-                                 "margin": loop["phase_margin"], "crossover": loop["crossover"]})
-    return rows
+    return loop_rows(block, side, [(corner, vin) for corner in spec.corners for vin in spec.vins],
+                     lambda loop: {"margin": loop["phase_margin"], "crossover": loop["crossover"]})
 
 
 def choose_cc(block, largest=200.0):
@@ -132,15 +138,8 @@ def lower_margin_rows(block):
     spec = block.spec
     points = [(corner, vin) for corner in spec.corners for vin in spec.vins] + \
         [(corner, corner.vin) for corner in spec.grid]
-    rows = []
-    for corner, vin in points:
-        cc = mim_capacitance(block.cc_side, block.cc_side, corner.cap)
-        for load in spec.loads:
-            for capacitance in spec.capacitances:
-                loop = compensated(small_signal(block, corner, vin, load, capacitance), cc)
-                rows.append({"corner": corner.name, "vin": vin, "load": load, "capacitance": capacitance,
-                             "gain_margin_low": loop["gain_margin_low"], "frequency": loop["gain_margin_low_hz"]})
-    return rows
+    return loop_rows(block, block.cc_side, points,
+                     lambda loop: {"gain_margin_low": loop["gain_margin_low"], "frequency": loop["gain_margin_low_hz"]})
 
 
 def check_lower_margin(block):

@@ -26,7 +26,7 @@ From every node at zero, an ideal rail rises to 1.2 V over 2 us and EN rises at 
 
 ## The block
 
-Each process corner at each temperature, VIN 3 V, the sizing's trim code of the corner. The EA gain and the poles come from one deck a point: the block with its core and EA on an ideal 1.2 V rail at 0.1 mA and 20 pF sets the operating point, and each stage, alone and biased at the block's node voltages, gives its pole where its AC response falls 3 dB under its low-frequency value: the EA from INP to its output with M7's gate as its load, the buffer from M7's gate to the gate of MN with VOUT held, and the output from the gate of MN to VOUT. VOUT is the dc bench's at the middle code, and the phase margin the loop bench's, both run as signoff runs them.
+Each process corner at each temperature, VIN 3 V, the sizing's trim code of the corner. The EA gain and the poles come from one deck a point: the block with its core and EA on an ideal 1.2 V rail at 0.1 mA and 20 pF sets the operating point, and each stage, alone and biased at the block's node voltages, gives its pole where its AC response falls 3 dB under its low-frequency value: the EA from INP to its output with M7's gate as its load, the buffer from M7's gate to the gate of MN with VOUT held, and the output from the gate of MN to VOUT. VOUT is the dc bench's at the middle code, and the phase margin the loop bench's, both run as signoff runs them. The lower gain margin is read from the loop gain that the loop bench writes, by the reading that signoff runs after the bench, and its ratio is taken on the linear magnitudes (200 dB marks a margin that is unbounded). The regulation files of every dc and loop run are held to the reading's windows.
 
 ### EA gain (V/V)
 
@@ -141,9 +141,9 @@ Each process corner at each temperature, VIN 3 V, the sizing's trim code of the 
 | tt | 27 | 5 | 20 | 66.2 | 67.4 | 0.982 | 413 | 369 |
 | tt | 27 | 5 | 100 | 65.6 | 66.9 | 0.982 | 412 | 369 |
 | tt | 85 | 0.1 | 20 | 64.0 | 64.8 | 0.988 | 439 | 403 |
-| tt | 85 | 0.1 | 100 | 59.8 | 60.8 | 0.984 | 433 | 398 |
+| tt | 85 | 0.1 | 100 | 59.8 | 60.7 | 0.984 | 433 | 398 |
 | tt | 85 | 5 | 20 | 65.3 | 66.1 | 0.988 | 420 | 385 |
-| tt | 85 | 5 | 100 | 64.7 | 65.5 | 0.987 | 419 | 385 |
+| tt | 85 | 5 | 100 | 64.7 | 65.5 | 0.988 | 419 | 385 |
 | ss | -40 | 0.1 | 20 | 66.3 | 68.0 | 0.975 | 413 | 353 |
 | ss | -40 | 0.1 | 100 | 63.1 | 65.1 | 0.969 | 410 | 350 |
 | ss | -40 | 5 | 20 | 67.3 | 68.9 | 0.977 | 398 | 340 |
@@ -153,13 +153,13 @@ Each process corner at each temperature, VIN 3 V, the sizing's trim code of the 
 | ss | 27 | 5 | 20 | 66.1 | 67.1 | 0.985 | 413 | 369 |
 | ss | 27 | 5 | 100 | 65.5 | 66.6 | 0.984 | 412 | 369 |
 | ss | 85 | 0.1 | 20 | 63.9 | 64.6 | 0.989 | 440 | 404 |
-| ss | 85 | 0.1 | 100 | 59.6 | 60.5 | 0.985 | 433 | 398 |
+| ss | 85 | 0.1 | 100 | 59.6 | 60.5 | 0.986 | 433 | 398 |
 | ss | 85 | 5 | 20 | 65.2 | 65.8 | 0.991 | 421 | 386 |
 | ss | 85 | 5 | 100 | 64.5 | 65.2 | 0.990 | 420 | 386 |
 | ff | -40 | 0.1 | 20 | 66.3 | 68.2 | 0.973 | 420 | 361 |
 | ff | -40 | 0.1 | 100 | 63.2 | 65.3 | 0.967 | 416 | 359 |
 | ff | -40 | 5 | 20 | 67.4 | 69.2 | 0.974 | 402 | 346 |
-| ff | -40 | 5 | 100 | 67.0 | 68.8 | 0.974 | 402 | 346 |
+| ff | -40 | 5 | 100 | 67.0 | 68.8 | 0.974 | 402 | 345 |
 | ff | 27 | 0.1 | 20 | 65.1 | 66.4 | 0.981 | 430 | 387 |
 | ff | 27 | 0.1 | 100 | 61.4 | 62.9 | 0.977 | 425 | 383 |
 | ff | 27 | 5 | 20 | 66.3 | 67.5 | 0.982 | 412 | 369 |
@@ -178,8 +178,8 @@ Each process corner at each temperature, VIN 3 V, the sizing's trim code of the 
 | sf | 27 | 5 | 100 | 66.9 | 68.3 | 0.980 | 384 | 339 |
 | sf | 85 | 0.1 | 20 | 65.6 | 66.6 | 0.985 | 410 | 372 |
 | sf | 85 | 0.1 | 100 | 61.6 | 62.8 | 0.981 | 404 | 368 |
-| sf | 85 | 5 | 20 | 66.7 | 67.8 | 0.984 | 392 | 355 |
-| sf | 85 | 5 | 100 | 66.2 | 67.3 | 0.984 | 391 | 355 |
+| sf | 85 | 5 | 20 | 66.7 | 67.8 | 0.985 | 392 | 355 |
+| sf | 85 | 5 | 100 | 66.2 | 67.2 | 0.984 | 391 | 355 |
 | fs | -40 | 0.1 | 20 | 65.0 | 66.7 | 0.974 | 448 | 388 |
 | fs | -40 | 0.1 | 100 | 61.6 | 63.6 | 0.969 | 444 | 384 |
 | fs | -40 | 5 | 20 | 66.1 | 67.8 | 0.975 | 431 | 372 |
@@ -192,6 +192,71 @@ Each process corner at each temperature, VIN 3 V, the sizing's trim code of the 
 | fs | 85 | 0.1 | 100 | 57.7 | 58.1 | 0.993 | 460 | 432 |
 | fs | 85 | 5 | 20 | 63.6 | 64.0 | 0.994 | 447 | 419 |
 | fs | 85 | 5 | 100 | 62.9 | 63.3 | 0.994 | 446 | 418 |
+
+### lower gain margin (dB)
+
+| Corner | T (C) | Load (mA) | CL (pF) | sizer | ngspice | ratio |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.1 | 20 | 21.18 | 21.63 | 0.950 |
+| tt | -40 | 0.1 | 100 | 21.18 | 21.63 | 0.950 |
+| tt | -40 | 5 | 20 | 21.17 | 21.61 | 0.950 |
+| tt | -40 | 5 | 100 | 21.17 | 21.61 | 0.950 |
+| tt | 27 | 0.1 | 20 | 21.20 | 21.56 | 0.959 |
+| tt | 27 | 0.1 | 100 | 21.20 | 21.56 | 0.959 |
+| tt | 27 | 5 | 20 | 21.19 | 21.55 | 0.960 |
+| tt | 27 | 5 | 100 | 21.19 | 21.55 | 0.960 |
+| tt | 85 | 0.1 | 20 | 20.82 | 21.16 | 0.962 |
+| tt | 85 | 0.1 | 100 | 20.82 | 21.16 | 0.962 |
+| tt | 85 | 5 | 20 | 20.81 | 21.14 | 0.963 |
+| tt | 85 | 5 | 100 | 20.81 | 21.14 | 0.963 |
+| ss | -40 | 0.1 | 20 | 21.05 | 21.61 | 0.937 |
+| ss | -40 | 0.1 | 100 | 21.05 | 21.61 | 0.937 |
+| ss | -40 | 5 | 20 | 21.03 | 21.59 | 0.938 |
+| ss | -40 | 5 | 100 | 21.03 | 21.59 | 0.938 |
+| ss | 27 | 0.1 | 20 | 21.12 | 21.54 | 0.952 |
+| ss | 27 | 0.1 | 100 | 21.12 | 21.54 | 0.952 |
+| ss | 27 | 5 | 20 | 21.10 | 21.52 | 0.953 |
+| ss | 27 | 5 | 100 | 21.10 | 21.52 | 0.953 |
+| ss | 85 | 0.1 | 20 | 20.76 | 21.11 | 0.961 |
+| ss | 85 | 0.1 | 100 | 20.76 | 21.11 | 0.961 |
+| ss | 85 | 5 | 20 | 20.75 | 21.08 | 0.962 |
+| ss | 85 | 5 | 100 | 20.75 | 21.08 | 0.962 |
+| ff | -40 | 0.1 | 20 | 21.33 | 21.67 | 0.962 |
+| ff | -40 | 0.1 | 100 | 21.33 | 21.67 | 0.962 |
+| ff | -40 | 5 | 20 | 21.32 | 21.66 | 0.962 |
+| ff | -40 | 5 | 100 | 21.32 | 21.66 | 0.962 |
+| ff | 27 | 0.1 | 20 | 21.29 | 21.56 | 0.970 |
+| ff | 27 | 0.1 | 100 | 21.29 | 21.56 | 0.970 |
+| ff | 27 | 5 | 20 | 21.28 | 21.54 | 0.970 |
+| ff | 27 | 5 | 100 | 21.28 | 21.54 | 0.970 |
+| ff | 85 | 0.1 | 20 | 20.90 | 21.13 | 0.974 |
+| ff | 85 | 0.1 | 100 | 20.90 | 21.13 | 0.974 |
+| ff | 85 | 5 | 20 | 20.90 | 21.11 | 0.976 |
+| ff | 85 | 5 | 100 | 20.90 | 21.11 | 0.976 |
+| sf | -40 | 0.1 | 20 | 20.20 | 20.60 | 0.955 |
+| sf | -40 | 0.1 | 100 | 20.20 | 20.60 | 0.955 |
+| sf | -40 | 5 | 20 | 20.19 | 20.59 | 0.956 |
+| sf | -40 | 5 | 100 | 20.19 | 20.59 | 0.956 |
+| sf | 27 | 0.1 | 20 | 20.58 | 20.86 | 0.968 |
+| sf | 27 | 0.1 | 100 | 20.58 | 20.86 | 0.968 |
+| sf | 27 | 5 | 20 | 20.58 | 20.85 | 0.969 |
+| sf | 27 | 5 | 100 | 20.58 | 20.85 | 0.969 |
+| sf | 85 | 0.1 | 20 | 20.52 | 20.76 | 0.973 |
+| sf | 85 | 0.1 | 100 | 20.52 | 20.76 | 0.973 |
+| sf | 85 | 5 | 20 | 20.52 | 20.75 | 0.974 |
+| sf | 85 | 5 | 100 | 20.52 | 20.75 | 0.974 |
+| fs | -40 | 0.1 | 20 | 22.20 | 22.63 | 0.952 |
+| fs | -40 | 0.1 | 100 | 22.20 | 22.63 | 0.952 |
+| fs | -40 | 5 | 20 | 22.14 | 22.58 | 0.951 |
+| fs | -40 | 5 | 100 | 22.14 | 22.58 | 0.951 |
+| fs | 27 | 0.1 | 20 | 21.58 | 21.98 | 0.955 |
+| fs | 27 | 0.1 | 100 | 21.58 | 21.98 | 0.955 |
+| fs | 27 | 5 | 20 | 21.54 | 21.94 | 0.955 |
+| fs | 27 | 5 | 100 | 21.54 | 21.94 | 0.955 |
+| fs | 85 | 0.1 | 20 | 20.71 | 21.07 | 0.959 |
+| fs | 85 | 0.1 | 100 | 20.71 | 21.07 | 0.959 |
+| fs | 85 | 5 | 20 | 20.68 | 21.04 | 0.960 |
+| fs | 85 | 5 | 100 | 20.68 | 21.04 | 0.960 |
 
 ## Worst ratios
 
@@ -207,3 +272,4 @@ Aim: within 10%. Gate: 0.5 to 2.0.
 | output_pole | 1.082 | ff, 85 C | yes |
 | vout | 1.017 | ff, 85 C | yes |
 | pm | 0.966 | sf, -40 C, 0.1 mA, 100 pF | yes |
+| gain_margin_low | 0.937 | ss, -40 C, 0.1 mA, 100 pF | yes |
