@@ -4,7 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from cowlregsizer import equations, reading
-from cowlregsizer.reading import LOOP_SWEEP
 from cowlregsizer.sizing import prereg_core
 from cowlregsizer.sizing.operating_point import ea_side_current, operating_point, origin, reference, size_of
 from cowlregsizer.sizing.prereg_core import current_vgs, xhigh_length
@@ -113,7 +112,7 @@ def probe_gain(system, frequencies):
 
 def bench_frequencies():
     """The loop bench's AC sweep, point for point as ngspice steps it."""
-    start, stop, points = LOOP_SWEEP["start"], LOOP_SWEEP["stop"], LOOP_SWEEP["points"]
+    start, stop, points = (reading.LOOP_SWEEP[name] for name in ("start", "stop", "points"))
     count = int(round(points * math.log10(stop / start))) + 1
     return start * 10 ** (np.arange(count) / points)
 
