@@ -98,6 +98,8 @@ def gain_margin_low(frequencies, real, imag):
         raise InputError("loop gain: the response needs two points or more, with a real and an imaginary part each")
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
         raise InputError("loop gain: the frequencies do not rise")
+    if frequencies[0] <= 0:
+        raise InputError("loop gain: the lowest frequency is not above 0 Hz")
     found = []
     if real[0] < 0 and abs(_phase(real[0], imag[0])) >= 180.0 - DC_PHASE:
         found.append((math.hypot(real[0], imag[0]), frequencies[0]))

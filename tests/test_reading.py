@@ -218,6 +218,7 @@ def test_unbounded_margin(response):
     (([], [], []), "two points or more"),
     (([100.0, 10.0], [-5.0, -5.0], [0.0, 0.1]), "the frequencies do not rise"),
     (([10.0, 10.0], [-5.0, -5.0], [0.0, 0.1]), "the frequencies do not rise"),
+    (([0.0, 10.0], [-5.0, -5.0], [0.1, -0.1]), "not above 0 Hz"),
 ])
 def test_malformed_response_fails(response, message):
     assert message in one_line_failure(reading.gain_margin_low, *response)
