@@ -52,8 +52,8 @@ BENCHES = ("dc", "loop", "psrr", "leak")
 # the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
 # up, and the transient's print step and end, in s
 POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.2e-6, "power_stop": 200e-6}
-# the steps of the dc bench's sweeps over load and over VIN, so that each point starts from one close to it
-SWEEP_STEPS = {"load_steps": 49, "line_steps": 14}
+# the steps of the dc bench's sweep over load, so that each point starts from one close to it
+SWEEP_STEPS = {"load_steps": 49}
 
 
 def subcircuits(text):

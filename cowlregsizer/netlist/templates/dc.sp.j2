@@ -17,9 +17,6 @@ XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 pr
 * the corner's temperature at the code found, from a power-up there
 {{ power_up() }}
 
-op
-{{ regulating("vdd") }}
-
 * VOUT and the quiescent current over load, at this VIN
 dc iload {{ loads[0] }} {{ loads[-1] }} {{ "%g" % ((loads[-1] - loads[0]) / load_steps) }}
 {{ regulating("load") }}
