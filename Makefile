@@ -19,7 +19,7 @@ LAYOUT_SOURCES := $(COMMON) $(wildcard cowlregsizer/layout/*.py cowlregsizer/lay
 TABLES := $(BUILD)/tables/.built
 SIZING := $(BUILD)/prereg/sizing.json
 NETLISTS := $(BUILD)/netlist/prereg_ea.spice $(BUILD)/netlist/prereg_core.spice $(BUILD)/prereg/prereg.spice \
-	$(foreach bench,ea dc loop psrr leak,$(BUILD)/benches/$(bench).sp)
+	$(foreach bench,ea dc loop psrr leak startup,$(BUILD)/benches/$(bench).sp)
 GDS := $(BUILD)/gds/prereg_ea.gds
 
 .PHONY: all tables accuracy size netlist layout signoff compare crossings test clean help

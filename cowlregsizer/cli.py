@@ -129,7 +129,8 @@ def read(arguments):
     from cowlregsizer.netlist import core_floor
     from cowlregsizer.reading import bench_reading
     from cowlregsizer.sizing.sizing_file import read_sizing
-    for line in bench_reading(arguments.bench, arguments.folder, core_floor(read_sizing(sizing_path(arguments)))):
+    sizing = read_sizing(sizing_path(arguments))
+    for line in bench_reading(arguments.bench, arguments.folder, core_floor(sizing), sizing.data["vout"]):
         print(line)
 
 
@@ -167,8 +168,9 @@ def main(argv=None):
                        help="decks run at once (default: cores, at most 5)")
     judge.set_defaults(run=compare)
     reader = commands.add_parser("read", help="after a bench's run: check that the loop regulated where it measured, "
-                                              "and read the lower gain margin of the loop bench")
-    reader.add_argument("bench", choices=("dc", "loop", "psrr"), help="the bench that ran")
+                                              "read the lower gain margin of the loop bench, check the leak "
+                                              "bench's EN-low state and read the startup bench's starts")
+    reader.add_argument("bench", choices=("dc", "loop", "psrr", "leak", "startup"), help="the bench that ran")
     reader.add_argument("folder", help="its run folder")
     reader.set_defaults(run=read)
     arguments = parser.parse_args(argv)

@@ -1,5 +1,6 @@
 """What the block's benches leave in their run folder, read after each run: the check that the loop regulates where a
-bench measures, and the lower gain margin of the loop bench's response."""
+bench measures, the lower gain margin of the loop bench's response, the EN-low state of the leak bench, and the
+settling, peak and releases of the startup bench's starts."""
 import math
 from pathlib import Path
 
@@ -8,11 +9,20 @@ from cowlregsizer import InputError, read_file
 # the most that the tap may sit from Vref where the block regulates, in V
 TAP_WINDOW = 0.015
 # the vectors that a bench writes where the block regulates, in the order that it writes them
-REGULATION = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.tap)", "v(xdut.vref)", "v(xdut.xcore.ns)")
+REGULATION = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.tap)", "v(xdut.vref)", "v(xdut.xcore.ns)", "v(xdut.run)")
 # the lower gain margin printed where the loop gain never crosses -180 degrees above unity, in dB
 UNBOUNDED = 200.0
 # the loop bench's AC sweep, in points a decade and Hz, which the sizer's prediction of the lower margin reads too
 LOOP_SWEEP = {"points": 20, "start": 10, "stop": 10e9}
+# the EN-low state: the most that the gate of MN may sit above VSS, in V, and the drop across Rs under which the core
+# counts as off, as a share of the least design drop
+GATE_OFF = 0.01
+CORE_OFF_SHARE = 0.02
+ENLOW = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.xcore.ns)")
+# a start's record: the regulation vectors, then EN and run
+START = REGULATION + ("v(en)",)
+# the band around the target that a start settles into, as a share of the target
+BAND = 0.02
 # the loop gain's vectors, after the frequency
 LOOP = ("loop_real", "loop_imag")
 # how far from 180 degrees the loop gain's phase may lie at the lowest frequency for that point to stand for DC
@@ -49,12 +59,15 @@ def read_columns(path, names):
 
 def regulation_failures(columns, floor, source):
     """Each point where the block does not regulate: the tap more than TAP_WINDOW from Vref, the drop across Rs
-    (the core current) under floor, or VOUT or the gate of MN outside the rails. The windows follow the run's own
-    Vref and VIN, never the sizer's nominal point."""
+    (the core current) under floor, VOUT or the gate of MN outside the rails, or run under half of VIN (the
+    start-up hold not released). The windows follow the run's own Vref and VIN, never the sizer's nominal point."""
     failures = []
     for index, scale in enumerate(columns["scale"]):
-        vin, vout, gate, tap, vref, drop = (columns[name][index] for name in REGULATION)
+        vin, vout, gate, tap, vref, drop, run = (columns[name][index] for name in REGULATION)
         where = f"{source} at {scale:.6g}"
+        if run < vin / 2:
+            failures.append(f"{where}: run is {run:.4g} V, under half of VIN, so the start-up hold has not "
+                            f"released")
         if abs(tap - vref) > TAP_WINDOW:
             failures.append(f"{where}: the tap sits {1e3 * (tap - vref):+.1f} mV from Vref, outside "
                             f"+-{1e3 * TAP_WINDOW:g} mV")
@@ -126,8 +139,13 @@ def read_gain_margin_low(folder):
     return gain_margin_low(columns["scale"], columns["loop_real"], columns["loop_imag"])
 
 
-def bench_reading(bench, folder, floor):
-    """What the reading prints after a run of bench: 'name = number' lines, and a line on an unbounded margin."""
+def bench_reading(bench, folder, floor, target=None):
+    """What the reading prints after a run of bench: 'name = number' lines, and comment lines. floor is half the
+    least design drop across Rs, and target the specification's VOUT, which the EN-low state stays under."""
+    if bench == "leak":
+        return [f"enlow_points = {check_enlow(folder, 2 * floor, target)}"]
+    if bench == "startup":
+        return startup_reading(folder, floor)
     lines = [f"regulated_points = {check_regulation(folder, floor)}"]
     if bench == "loop":
         margin, frequency = read_gain_margin_low(folder)
@@ -139,3 +157,113 @@ def bench_reading(bench, folder, floor):
             lines.append(f"gain_margin_low_frequency = {frequency:.4g}")
     return lines
 
+
+
+def enlow_failures(columns, off_drop, target, source):
+    """Each point where the block is not in its EN-low state: the gate of MN above GATE_OFF, the drop across Rs (the
+    core current) at off_drop or more, or VOUT outside 0 to target."""
+    failures = []
+    for index, scale in enumerate(columns["scale"]):
+        vin, vout, gate, drop = (columns[name][index] for name in ENLOW)
+        where = f"{source} at {scale:.6g}"
+        if gate > GATE_OFF:
+            failures.append(f"{where}: the gate of MN is {1e3 * gate:.1f} mV, not held at VSS (at most "
+                            f"{1e3 * GATE_OFF:g} mV)")
+        if drop >= off_drop:
+            failures.append(f"{where}: the drop across Rs is {1e3 * drop:.3f} mV, so the core is not off (under "
+                            f"{1e3 * off_drop:.3f} mV)")
+        if not 0.0 < vout < target:
+            failures.append(f"{where}: VOUT rests at {vout:.4g} V, outside 0 to its target {target:g} V")
+    return failures
+
+
+def check_enlow(folder, design_drop, target):
+    """The leak bench's resting point held to the EN-low state; returns the number of points read."""
+    columns = read_columns(Path(folder) / "enlow-rest", ENLOW)
+    failures = enlow_failures(columns, CORE_OFF_SHARE * design_drop, target, "enlow-rest")
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise InputError(f"{folder}: not in the EN-low state: {failures[0]}{more}")
+    return len(columns["scale"])
+
+
+def crossing_time(times, values, level, start=0):
+    """The first time from index start at which values rise through level, by linear interpolation, or None."""
+    for index in range(max(start, 1), len(times)):
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def settling_time(times, vout, target, enable, band=BAND):
+    """The time from enable after which VOUT stays within band of target, by linear interpolation at the band's
+    edge; None where the last point lies outside the band."""
+    width = band * target
+    outside = [index for index, value in enumerate(vout) if times[index] >= enable and abs(value - target) > width]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(vout) - 1:
+        return None
+    edge = target + (width if vout[last] > target else -width)
+    share = (edge - vout[last]) / (vout[last + 1] - vout[last])
+    return times[last] + share * (times[last + 1] - times[last]) - enable
+
+
+def release_count(run, level):
+    """The rises of run through level over the record."""
+    return sum(1 for earlier, later in zip(run, run[1:]) if earlier < level <= later)
+
+
+def read_start(path, target, floor):
+    """A start's figures from its record: the settling time in s (None where it never settles or where the loop does
+    not regulate at its end), the peak of VOUT, the releases, and what its end lacks for regulation."""
+    columns = read_columns(path, START)
+    times = columns["scale"]
+    en, vin = columns["v(en)"], columns["v(vin)"]
+    enable = crossing_time(times, en, vin[-1] / 2)
+    if enable is None:
+        raise InputError(f"{path}: EN never rises through half of VIN")
+    end = {name: [values[-1]] for name, values in columns.items()}
+    failures = regulation_failures(end, floor, Path(path).name)
+    settle = settling_time(times, columns["v(vout)"], target, enable)
+    return {"settle": None if failures else settle, "peak": max(columns["v(vout)"]),
+            "releases": release_count(columns["v(xdut.run)"], vin[-1] / 2), "enable": enable,
+            "length": times[-1] - enable, "failures": failures}
+
+
+def startup_reading(folder, floor):
+    """What the startup bench prints, from its target point and its two starts: t_settle from zero and from the
+    EN-low state in us, where a start that never settles prints the run's length after EN (past the limit), the
+    greatest peak, and the releases, where a start that does not release exactly once wins over one that does."""
+    folder = Path(folder)
+    lines = []
+    target_columns = read_columns(folder / "regulation-target", REGULATION)
+    target = target_columns["v(vout)"][-1]
+    missing = regulation_failures(target_columns, floor, "regulation-target")
+    for path in sorted(folder.glob("regulation-trim-*")):
+        missing += regulation_failures(read_columns(path, REGULATION), floor, path.name)
+    starts = {label: read_start(folder / f"start-{label}", target, floor) for label in ("zero", "enlow")}
+    if missing:
+        lines.append(f"* the block does not regulate where the bench sets its target ({missing[0]}), so no start "
+                     f"settles against it")
+    for label, start in starts.items():
+        if start["failures"]:
+            lines.append(f"* the start from {label} does not regulate at its end: {start['failures'][0]}")
+        if missing or start["settle"] is None:
+            lines.append(f"* the start from {label} never settles within {100 * BAND:g} % of {target:.4g} V; "
+                         f"printed as the run's length after EN")
+            start["settle"] = start["length"]
+    zero, enlow = starts["zero"], starts["enlow"]
+    releases = zero["releases"] if zero["releases"] != 1 else enlow["releases"]
+    lines += [f"vout_target = {target:.6g}",
+              f"t_settle = {1e6 * zero['settle']:.4g}",
+              f"t_settle_restart = {1e6 * enlow['settle']:.4g}",
+              f"vout_peak = {max(zero['peak'], enlow['peak']):.6g}",
+              f"vout_peak_zero = {zero['peak']:.6g}",
+              f"vout_peak_restart = {enlow['peak']:.6g}",
+              f"releases = {releases}",
+              f"releases_zero = {zero['releases']}",
+              f"releases_restart = {enlow['releases']}"]
+    return lines

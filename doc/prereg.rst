@@ -6,9 +6,10 @@ amplifier (``prereg_ea``) run from VOUT. The EA compares the divider's tap with 
 buffer on VIN (M5, M6, M7 and R3), which drives the gate of the native source follower MN from VIN to VOUT. Cc
 splits the EA and buffer poles. A binary trim at the foot of the divider sets VOUT once, in production at 27 C.
 
-The start-up hold (a series switch on M7, a replica of its VGS, switched pull-ups) is not built yet. The block runs
-without it, so its benches take their operating point from a power-up of the block (`Operating points`_), and the
-core's run signal drives nothing in the block yet.
+EN low switches the core and the EA off and holds the gate of MN at VSS. When EN rises, a start-up sequence holds
+the buffer, ramps the gate of MN and releases the loop once the core runs and a replica of MN reads that MN can
+carry the least load (`Start-up and enable`_). The benches take their operating points from a power-up of the
+block (`Operating points`_).
 
 Ports
 -----
@@ -45,9 +46,25 @@ R1      res_xhigh_po         W1/L116.7, 247.2 kOhm        the tap to the trim se
 RT0..4  res_xhigh_po         7.44 kOhm times 1 to 16      binary trim segments, RT4 on top
 MTR0..4 nfet_01v8_lvt        W4/L0.5                      trim switches, each across its segment
 MEN     nfet_g5v0d10v5       W5/L0.5                      opens the foot of the divider when EN is low
-MS3,MS6 pfet_g5v0d10v5       W5/L0.5                      open R3 and M6 when EN is low
+MS3,MS6 pfet_g5v0d10v5       W5/L0.5                      open R3 and M6 until the release (run low)
+MS7     nfet_g5v0d10v5       4 x W10/L0.5                 M7's series switch in its source, closed at the release
 MGD     nfet_g5v0d10v5       W5/L0.5                      holds the gate of MN at VSS when EN is low
+MED     nfet_g5v0d10v5       W5/L0.5                      holds the EA output at VSS when EN is low
+MH      nfet_g5v0d10v5       22 x W5/L0.5                 replica of M7: holds the EA output at M7's VGS while held
+RH      res_xhigh_po         W0.35/L9.6, 140.8 kOhm       feeds MH from VIN while held (MHS, MHW switch it)
+RSU     res_xhigh_po         W0.35/L93.7, 691.0 kOhm      the ramp of the gate of MN from VIN while held
+MSU1..3 pfet_g5v0d10v5       W5/L0.5                      switch the ramp: on while held, off once the core is
+                                                          above and the tap has passed Vref
+M1C,M2C nfet_01v8_lvt        W4/L1                        the tap against Vref, on a copy of the EA's tail (MTC)
+MCC     nfet_05v0_nvt        W10/L2                       native cascode of that comparison into the VIN domain
+MPL     nfet_g5v0d10v5       W2.32/L1                     draws the least load from VOUT while held
+MR      nfet_03v3_nvt        W2.273/L0.6                  replica of MN, 1 : 66, gate on the gate of MN, source on
+                                                          VOUT
+MRT     pfet_g5v0d10v5       2 x W5/L2                    feeds MR with 2 Ib; MFC folds the rest against MDK's Ib
 ======= ==================== ============================ =====================================================
+
+The sequence's logic gates (held, hb, runb, ts) are pairs of LOGICN (nfet_g5v0d10v5 W1/L0.5) and LOGICP
+(pfet_g5v0d10v5 W2/L0.5). ``doc/prereg_core.rst`` gives the core's devices, the injection and run.
 
 Sizing
 ------

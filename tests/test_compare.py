@@ -181,7 +181,7 @@ def test_worst_lower_gain_margin_takes_an_unbounded_side():
 def write_run(folder, loop_gain=True):
     folder.mkdir()
     (folder / "regulation-op").write_text(" i-sweep v(vin) v(vout) v(xdut.gate) v(xdut.tap) v(xdut.vref) "
-                                          "v(xdut.xcore.ns)\n 1e-4 2.2 1.2 1.9 0.657 0.657 0.055\n")
+                                          "v(xdut.xcore.ns) v(xdut.run)\n 1e-4 2.2 1.2 1.9 0.657 0.657 0.055 2.2\n")
     if loop_gain:
         (folder / "loop-gain").write_text(" frequency loop_real loop_imag\n 10 -11.9 -0.004\n 100 -11.8 -0.04\n")
     return folder

@@ -16,14 +16,15 @@ CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "build" / "prereg" / "sizing.json"
 
 # recorded on the schematic: the dc bench's load sweep at sf, cold, VIN 3.6 V (50 points), and the loop bench at tt,
-# VIN 2.2 V, 5 mA and 100 pF (about 21.5 dB at -180 degrees, at 10 Hz)
+# VIN 2.2 V, 5 mA and 100 pF (about 21.5 dB at -180 degrees, at 10 Hz). The sweep was recorded before the block had
+# its start-up hold; its run column, at VIN on every row, was added by hand when the reading began to check run.
 REGULATION_CASE = CASES / "reading_regulation_load_sf_cold.txt"
 LOOP_CASE = CASES / "reading_loop_gain_tt.txt"
 REGULATION_POINTS = 50
 
 # near half the drop across Rs that the sizing predicts
 FLOOR = 0.028
-FIELDS = dict(zip(("vin", "vout", "gate", "tap", "vref", "drop"), reading.REGULATION))
+FIELDS = dict(zip(("vin", "vout", "gate", "tap", "vref", "drop", "run"), reading.REGULATION))
 
 
 def recorded(path):
@@ -86,6 +87,8 @@ def test_recorded_sweep_regulates(tmp_path):
     pytest.param({"gate": 3.6}, "the gate of MN is 3.6 V, outside the rails", id="gate-at-vin"),
     pytest.param({"gate": 3.601}, "the gate of MN is 3.601 V, outside the rails", id="gate-over-vin"),
     pytest.param({"vout": 14.0}, "VOUT is 14 V, outside the rails (0 to 3.6 V)", id="vout-14V"),
+    pytest.param({"run": 1.8001}, None, id="run-just-over-half-vin"),
+    pytest.param({"run": 1.7999}, "run is 1.8 V, under half of VIN", id="run-just-under-half-vin"),
     pytest.param({"vout": 0.9, "tap": 0.54 * 0.9, "vref": 0.66}, "the tap sits -174.0 mV from Vref",
                  id="vout-0.9V-not-regulating"),
 ])
@@ -121,7 +124,7 @@ def ragged(header, rows):
     (lambda header, rows: garble(header, rows, "v(vout)", "1.21x"), "line 3: '1.21x' is not a number"),
     (lambda header, rows: garble(header, rows, "v(vout)", "nan"), "line 3: v(vout) is nan"),
     (lambda header, rows: garble(header, rows, "v(xdut.gate)", "inf"), "line 3: v(xdut.gate) is inf"),
-    (ragged, "line 4 has 6 values for 7 vectors"),
+    (ragged, "line 4 has 7 values for 8 vectors"),
     (lambda header, rows: (header, []), "no rows under the header"),
 ])
 def test_spoiled_regulation_file_fails(tmp_path, spoil, message):

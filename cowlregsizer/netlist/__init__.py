@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 
 from cowlregsizer import InputError, write_text
-from cowlregsizer.reading import LOOP_SWEEP
+from cowlregsizer.reading import LOOP_SWEEP, REGULATION
 from cowlregsizer.sizing.prereg_core import xhigh_resistance
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -47,11 +47,14 @@ def write_prereg_core(core, build, templates=None):
 
 # the AC sweep of the psrr bench, in points a decade and Hz; the loop bench's is the reading's
 PSRR_SWEEP = {"points": 20, "start": 1, "stop": 100e6}
-BENCHES = ("dc", "loop", "psrr", "leak")
+BENCHES = ("dc", "loop", "psrr", "leak", "startup")
 
 # the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
 # up, and the transient's print step and end, in s
 POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.2e-6, "power_stop": 200e-6}
+# the startup bench's starts: EN's rise and its edge, and the transient's print step and end, in s; the end leaves
+# 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it
+START = {"enable_at": 1e-6, "enable_edge": 10e-9, "start_step": 20e-9, "start_stop": 41e-6}
 # the steps of the dc bench's sweep over load, so that each point starts from one close to it
 SWEEP_STEPS = {"load_steps": 49}
 
@@ -116,7 +119,7 @@ def bench_values(sizing):
     return {"bits": sizing.trim_bits, "vout": data["vout"], "trim_temperature": data["trim_temperature"],
             "middle": 2 ** (sizing.trim_bits - 1), "loads": data["loads"], "vins": data["vins"],
             "line_load": data["line_load"], "psrr_load": data["line_load"],
-            "psrr_cload": data["capacitances"][0], "node_sets": node_sets(nets), **POWER_UP,
+            "psrr_cload": data["capacitances"][0], "node_sets": node_sets(nets), "regulation": REGULATION, **POWER_UP, **START,
             **SWEEP_STEPS}
 
 

@@ -51,8 +51,7 @@ def design_divider(spec, choices, vref_extremes, spread):
 def resistor_sizes(block):
     width = block.choices.divider_width
     divider = block.divider
-    values = {"R0": (width, divider.r0), "R1": (width, divider.r1_fixed),
-              "R3": (block.choices.r3_width, block.choices.r3_ohms)}
+    values = {"R0": (width, divider.r0), "R1": (width, divider.r1_fixed), **block.resistors}
     for bit in range(divider.bits):
         values[f"RT{bit}"] = (width, divider.lsb * 2 ** bit)
     sizes = {}

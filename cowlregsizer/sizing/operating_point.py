@@ -46,6 +46,8 @@ class Block:
     references: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
     mismatch: dict = field(default_factory=dict)
+    resistors: dict = field(default_factory=dict)
+    replica_ratio: int = 0
 
     def device(self, name):
         return self.devices.get(name, self.choices.devices[name])
@@ -135,9 +137,8 @@ def _operating_point(block, corner, vin, load, with_slope):
             "iq": iq, "sheet": resistance}
 
 
-def detector_current(block, corner, vin, resistance):
-    """The core's VIN-domain draw once it runs: M20 carries (VIN - VSG20) / RTH, and M18, M23, M26 and, through
-    M24 and M25, the hold node's pull-up copy it in proportion to their widths."""
+def detector_threshold(block, corner, vin, resistance):
+    """M20's current, (VIN - VSG20) / RTH, with VSG20 from the tables."""
     devices = block.core.devices
     table = block.tables["pfet_g5v0d10v5"]
     rth = xhigh_resistance(block.core.resistors["RTH"]["width"], block.core.resistors["RTH"]["length"], resistance)
@@ -145,6 +146,14 @@ def detector_current(block, corner, vin, resistance):
     for _ in range(6):
         vsg = prereg_core.diode_vgs(table, devices["M20"], threshold, corner.process, corner.temperature)
         threshold = equations.detector_threshold(vin, vsg, rth, 1.0)
+    return threshold
+
+
+def detector_current(block, corner, vin, resistance):
+    """The core's VIN-domain draw once it runs: M20 carries (VIN - VSG20) / RTH, and M18, M23, M26 and, through
+    M24 and M25, the hold node's pull-up copy it in proportion to their widths."""
+    devices = block.core.devices
+    threshold = detector_threshold(block, corner, vin, resistance)
     unit = size_of(devices["M20"])
 
     # M26 is drawn at M23's size

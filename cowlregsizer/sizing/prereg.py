@@ -1,6 +1,6 @@
 from dataclasses import replace
 
-from cowlregsizer.sizing import prereg_core, prereg_ea
+from cowlregsizer.sizing import prereg_core, prereg_ea, start
 from cowlregsizer.sizing.divider import Divider, design_divider
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.mismatch import mismatch_sigma
@@ -158,7 +158,7 @@ def _size(spec, choices, tables, ea):
     core = prereg_core.load()
     with leading(f"{portable(prereg_core.DEFAULTS)} and the EA's sizes"):
         prereg_core.size(core, tables, ea)
-    block = Block(spec, choices, tables, core, ea)
+    block = Block(spec, choices, tables, core, ea, resistors=dict(choices.resistors))
 
     nominal = [corner for corner in spec.grid if corner.process == "tt"]
     trim_corners = [replace(corner, res=res) for corner in spec.corners + spec.grid for res in ("low", "nom", "high")]
@@ -180,4 +180,5 @@ def _size(spec, choices, tables, ea):
     checks = {"headroom": choose_pass_device(block), "quiescent": choose_buffer_ratio(block),
               "window": choose_m7(block), "crossing": check_crossing(block), "margin": choose_cc(block)}
     checks["lower_margin"] = check_lower_margin(block)
+    start.size_start(block)
     return block, checks

@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from cowlregsizer import InputError, read_file, write_text
-from cowlregsizer.sizing import prereg_core, prereg_ea
+from cowlregsizer.sizing import prereg_core, prereg_ea, start
 from cowlregsizer.sizing.divider import resistor_sizes
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.operating_point import mim_capacitance, operating_point, reference, trim_code
@@ -48,6 +48,7 @@ def predictions(block, corner, vins):
             "iq_with_slope": {f"{load:g}": operating_point(block, corner, vin, load, True)["iq"]
                               for load in spec.loads},
             "gate": {f"{load:g}": operating_point(block, corner, vin, load)["gate"] for load in spec.loads},
+            "start": start.predict_start(block, corner, vin),
         })
     return figures
 
@@ -80,6 +81,7 @@ def write(block, checks, path):
         "ea": {"tail_current": block.ea.tail_current, "common_mode": block.ea.common_mode,
                "supply": block.ea.supply,
                "devices": {name: asdict(device) for name, device in block.ea.devices.items()}},
+        "start": {"replica_ratio": block.replica_ratio, **block.choices.start},
         "checks": {name: worst(rows, CHECKS[name][0], CHECKS[name][1]) for name, rows in checks.items()},
         "summary": summary(block, checks),
         "corners": [predictions(block, corner, spec.vins) for corner in spec.corners],

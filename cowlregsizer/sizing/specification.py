@@ -10,11 +10,14 @@ from cowlregsizer.reading import UNBOUNDED
 from cowlregsizer.sizing import prereg_core
 
 DEFAULTS = Path(__file__).with_name("prereg.yaml")
-DEVICE_NAMES = ("MTRIM", "MEN", "MC", "M5", "M6", "MS", "M7", "MN", "MGD", "LOGICN", "LOGICP")
+DEVICE_NAMES = ("MTRIM", "MEN", "MC", "M5", "M6", "MS", "M7", "MN", "MGD", "MS7", "MH", "MCP", "MTC", "MR", "MRT", "MDN", "MFC", "MPL",
+                "LOGICN", "LOGICP")
+# the resistors of the block outside the divider: R3, the start-up ramp and the EA output hold
+RESISTOR_NAMES = ("R3", "RSU", "RH")
 TABLES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_05v0_nvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
 SPICE_SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
-UNITS = {"V": 0, "mV": -3, "A": 0, "mA": -3, "uA": -6, "nA": -9, "deg": 0}
+UNITS = {"V": 0, "mV": -3, "A": 0, "mA": -3, "uA": -6, "nA": -9, "deg": 0, "us": -6}
 
 # the narrowest res_xhigh_po the kit draws, um
 XHIGH_MIN_WIDTH = 0.35
@@ -23,7 +26,8 @@ SPEC_KEYS = ("limits", "kit", "conditions", "targets")
 CONDITION_KEYS = ("trim_temperature", "temperatures", "vin", "line_load")
 TARGET_KEYS = ("phase_margin", "gain_margin_low", "quiescent_current", "window_margin", "m6_headroom",
                "crossing_headroom", "crossing_vout")
-CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step")
+CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step", "start")
+START_KEYS = ("ramp_share", "hold_drive", "threshold_share", "release_vout", "preload_margin", "comparator_share")
 DEVICE_KEYS = ("type", "width", "length", "count")
 
 
@@ -59,6 +63,7 @@ class Spec:
     line_load: float
     spread: float
     targets: dict
+    startup_time: float = 20e-6
 
 
 @dataclass
@@ -69,9 +74,11 @@ class Choices:
     trim_bits: int
     r3_width: float
     r3_ohms: float
+    resistors: dict
     devices: dict
     candidates: dict
     cc_step: float
+    start: dict
 
 
 def spice_number(text, source):
@@ -234,7 +241,8 @@ def load_spec(path):
                         origin=f"{source}conditions.temperatures[{index}] and conditions.vin")
                  for process in processes for index, temperature in enumerate(temperatures))
     return Spec(path, limits_path, data["kit"], (low + high) / 2, low, high, tuple(corners), grid, vins, loads,
-                capacitances, trim_temperature, line_load, spread, values)
+                capacitances, trim_temperature, line_load, spread, values,
+                _limit(limits, "startup_time", "max", limits_path))
 
 
 def load_choices(path=DEFAULTS):
@@ -247,9 +255,16 @@ def load_choices(path=DEFAULTS):
     resistors = _table(data, "resistors", source)
     known_keys(divider, ("current", "width"), f"{source}divider.")
     known_keys(trim, ("bits",), f"{source}trim.")
-    known_keys(resistors, ("R3",), f"{source}resistors.")
-    r3 = _table(resistors, "R3", f"{source}resistors.")
-    known_keys(r3, ("width", "ohms"), f"{source}resistors.R3.")
+    known_keys(resistors, RESISTOR_NAMES, f"{source}resistors.")
+    sizes = {}
+    for name in RESISTOR_NAMES:
+        entry = _table(resistors, name, f"{source}resistors.")
+        known_keys(entry, ("width", "ohms"), f"{source}resistors.{name}.")
+        sizes[name] = (within(_number(entry, "width", f"{source}resistors.{name}"), f"{source}resistors.{name}.width",
+                              "um", least=XHIGH_MIN_WIDTH),
+                       within(_number(entry, "ohms", f"{source}resistors.{name}"), f"{source}resistors.{name}.ohms",
+                              "Ohm", above=0))
+    r3 = resistors["R3"]
 
     devices_table = _table(data, "devices", source)
     known_keys(devices_table, DEVICE_NAMES, f"{source}devices.")
@@ -263,6 +278,13 @@ def load_choices(path=DEFAULTS):
         devices[name] = prereg_core.Device(
             name, entry["type"], within(_number(entry, "width", where), f"{where}.width", "um", above=0),
             within(_number(entry, "length", where), f"{where}.length", "um", above=0), _count(entry, "count", where))
+
+    start_table = _table(data, "start", source)
+    known_keys(start_table, START_KEYS, f"{source}start.")
+    start = {key: within(_number(start_table, key, f"{source}start"), f"{source}start.{key}", "", above=0)
+             for key in START_KEYS}
+    for key in ("ramp_share", "threshold_share", "comparator_share"):
+        within(start[key], f"{source}start.{key}", "", most=1)
 
     candidates_table = _table(data, "candidates", source)
     known_keys(candidates_table, ("MN", "M6", "M7"), f"{source}candidates.")
@@ -283,8 +305,9 @@ def load_choices(path=DEFAULTS):
         within(_number(r3, "width", f"{source}resistors.R3"), f"{source}resistors.R3.width", "um",
                least=XHIGH_MIN_WIDTH),
         within(_number(r3, "ohms", f"{source}resistors.R3"), f"{source}resistors.R3.ohms", "Ohm", above=0),
-        devices, candidates,
-        within(number(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200))
+        sizes, devices, candidates,
+        within(number(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200),
+        start)
 
 
 def check_tables(spec, choices, tables):

@@ -32,12 +32,32 @@ BT{{ bit }} trim{{ bit }} 0 V={{ vout }}*(floor((v(code)+0.5)/{{ 2 ** bit }})-2*
 {% endfor %}
 {%- endmacro %}
 
-{% macro power_up() %}
+{% macro zero_node_sets() %}
+* every node set back to zero: with uic, ngspice starts a transient from the node sets where it has no .ic
+{% for net, name in node_sets %}
+alterparam {{ name }}=0
+{% endfor %}
+reset
+{%- endmacro %}
+
+{% macro power_up(temperature=None, record=None) %}
 * the operating point by the path of power-up: every node from zero, VIN ramped in {{ "%g" % (ramp * 1e6) }} us, the
 * load applied from {{ "%g" % (load_from * 1e6) }} us; the nets' values at {{ "%g" % (power_stop * 1e6) }} us become the node sets of the analyses that follow,
 * and reset brings back the corner's temperature
+{{ zero_node_sets() }}
+{% if temperature is not none %}
+option temp={{ temperature }}
+{% endif %}
 tran {{ "%g" % power_step }} {{ "%g" % power_stop }} uic
 let cw_last = length(v(vout)) - 1
+{% if record %}
+* the power-up's last point, written as a regulation file ({{ record }}) without an operating point of its own
+{% for vector in regulation %}
+let cw_point{{ loop.index }} = {{ vector }}[cw_last]
+{% endfor %}
+echo "time {{ regulation | join(" ") }}" > regulation-{{ record }}
+echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ record }}
+{% endif %}
 {% for net, name in node_sets %}
 let cw_net = v({{ net }})[cw_last]
 alterparam {{ name }}=$&cw_net
@@ -48,7 +68,7 @@ reset
 {% macro regulating(label) %}
 * where the block regulates ({{ label }}): the reading after the run checks these against the windows, and the
 * bench prints the least drop across Rs
-wrdata regulation-{{ label }} v(vin) v(vout) v(xdut.gate) v(xdut.tap) v(xdut.vref) v(xdut.xcore.ns)
+wrdata regulation-{{ label }} {{ regulation | join(" ") }}
 let drop = vecmin(v(xdut.xcore.ns))
 if drop < $core_drop
   set core_drop = "$&drop"
@@ -64,8 +84,7 @@ set core_drop = 1e9
 {% macro trim_search() %}
 * production trim: the code nearest {{ vout }} V at {{ trim_temperature }} C in this corner and sample, at the dc bench's
 * load of {{ line_load }} A, searched up and down from the middle code from a power-up at that temperature
-option temp={{ trim_temperature }}
-{{ power_up() }}
+{{ power_up(trim_temperature) }}
 option temp={{ trim_temperature }}
 set best_error = 1e9
 set best_code = {{ middle }}

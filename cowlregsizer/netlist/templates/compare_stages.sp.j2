@@ -16,6 +16,9 @@ CLOAD vout 0 {{ cload }}
 VT{{ bit }} trim{{ bit }} 0 {{ rail if (code // 2 ** bit) % 2 else 0 }}
 {% endfor %}
 .nodeset v(vout)={{ vout }} v(xdut.vref)=0.7 v(xdut.tap)=0.7 v(xdut.eaout)=0.75 v(xdut.gate)=1.5
+* the start-up sequence released: run and its hold node high, the hold's signals off
+.nodeset v(xdut.run)={{ vin }} v(xdut.xcore.hold)={{ vin }} v(xdut.xcore.holdb)=0 v(xdut.held)=0 v(xdut.hb)={{ vin }}
+.nodeset v(xdut.runb)=0 v(xdut.above)={{ vin }} v(xdut.xcore.below)=0
 
 * EA stage: INP driven, the output loaded by M7's gate, whose drain sits at the block's gate voltage
 XEEA vea 0 e_inp e_inn e_out e_vbn prereg_ea
@@ -25,8 +28,8 @@ VEINN e_inn 0 0
 VEVBN e_vbn 0 0
 VEGATE e_gate 0 0
 
-* buffer stage: M7's gate driven, M6 biased from the block's M5, the enable switches closed, VOUT held
-{{ buffer(vin="vin", gate="b_gate", eaout="b_ea", m5="b_m5", enb="0", vss="0", prefix="B", s6="b_s6", r3="b_r3") }}
+* buffer stage: M7's gate driven, M6 biased from the block's M5, the switches of the release closed, VOUT held
+{{ buffer(vin="vin", gate="b_gate", eaout="b_ea", m5="b_m5", runb="0", run="vin", vss="0", prefix="B", s6="b_s6", r3="b_r3", s7="b_s7") }}
 {{ pass(vin="vin", gate="b_gate", vout="b_vout", vss="0", prefix="B") }}
 VBEA b_ea 0 DC 0 AC 1
 VBM5 b_m5 0 0

@@ -1,11 +1,11 @@
 * prereg: self-referenced pre-regulator, core and error amplifier on VOUT, buffer and pass device on VIN
-{% from "prereg_parts.j2" import fet, divider, buffer, pass with context %}
+{% from "prereg_parts.j2" import fet, divider, buffer, sequence, pass with context %}
 
 {# name and rail let the comparison render a copy whose core and EA take an ideal rail of their own #}
 {% set name = name | default("prereg") %}
 {% set rail = rail | default("VOUT") %}
 .subckt {{ name }} VIN VOUT VSNS EN {% for bit in range(trim_bits) %}TRIM{{ bit }} {% endfor %}VSS{{ " " ~ rail if rail != "VOUT" else "" }}
-XCORE {{ rail }} VIN EN VSS vref vbn ibuf run prereg_core
+XCORE {{ rail }} VIN EN VSS vref vbn ibuf run rep_ok above prereg_core
 XEA {{ rail }} VSS tap vref eaout vbn prereg_ea
 
 * divider, with the trim at its foot: the largest segment on top, each shorted by its own switch
@@ -15,14 +15,19 @@ XEA {{ rail }} VSS tap vref eaout vbn prereg_ea
 {{ fet("MC", "m5", "VOUT", "ibuf", "VSS") }}
 {{ fet("M5", "m5", "m5", "VIN", "VIN") }}
 
-* buffer; MGD holds the gate of MN at VSS while EN is low
+* buffer; M7's switch, R3 and M6 join at the release
 {{ buffer() }}
 XCC eaout gate sky130_fd_pr__cap_mim_m3_1 W={{ cc.width }} L={{ cc.length }}
+
+* start-up sequence
+{{ sequence(rail) }}
 
 * pass device
 {{ pass() }}
 
-* enable: EN low holds the gate of MN at VSS and opens M6, R3 and the divider's foot
+* enable: EN low holds the gate of MN and the EA output at VSS; the divider's foot opens with MEN, R3 and M6 with run
+{{ fet("MGD", "gate", "enb", "VSS", "VSS") }}
+{{ fet("MED", "eaout", "enb", "VSS", "VSS", size="MGD") }}
 {{ fet("MNI", "enb", "EN", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MPI", "enb", "EN", "VIN", "VIN", size="LOGICP") }}
 .ends {{ name }}
