@@ -1,6 +1,12 @@
 {# Pieces that every bench of prereg shares: the supplies and the load that power up, the trim code as one source,
    the operating point by the path of power-up, the production trim search, and what the reading after the run
    checks where the block regulates. #}
+{% macro integration() %}
+* the power-ups switch the start-up sequence in nanoseconds; with the trapezoidal rule one of 40 mismatch samples of
+* the dc bench at tt stopped on a time step too small at the end of the load's ramp, which Gear's method passes
+.options method=gear
+{%- endmacro %}
+
 {% macro supplies(load="{cw_load}", vin="{vdd}", extra="") %}
 * VIN ramps from zero for the power-up and holds its DC value in every other analysis; EN follows VIN
 VIN vin 0 DC {{ vin }}{{ extra }} PWL(0 0 {{ "%g" % ramp }} {{ vin }})

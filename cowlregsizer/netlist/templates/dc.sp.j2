@@ -1,6 +1,7 @@
 prereg dc bench: trimmed VOUT over load and line, quiescent current, and the untrimmed error at the middle code
-{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
+{% from "bench_parts.j2" import integration, supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
+{{ integration() }}
 {{ supplies(vin="{cw_vin}") }}
 * VIN as a parameter, so that the line regulation can power up at the other end of the range
 .param cw_vin={vdd}

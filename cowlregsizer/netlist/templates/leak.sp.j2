@@ -1,6 +1,7 @@
 prereg leak bench: VIN current with EN low and no load, at VOUT's resting level
-{% from "bench_parts.j2" import node_set_cards, begin, power_up with context %}
+{% from "bench_parts.j2" import integration, node_set_cards, begin, power_up with context %}
 {{ header }}
+{{ integration() }}
 * VIN ramps from zero for the power-up and holds its DC value in the operating point; EN stays low
 VIN vin 0 DC {vdd} PWL(0 0 {{ "%g" % ramp }} {vdd})
 VEN en 0 0

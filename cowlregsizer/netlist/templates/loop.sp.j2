@@ -1,6 +1,7 @@
 prereg loop bench: Tian's probe between VOUT and VSNS, phase margin, crossover and both gain margins
-{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
+{% from "bench_parts.j2" import integration, supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
+{{ integration() }}
 {{ supplies() }}
 XDUT vin vout vsns en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
 CLOAD vout 0 {cload}

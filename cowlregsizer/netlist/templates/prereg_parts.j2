@@ -81,8 +81,11 @@ X{{ prefix }}{{ name }} {{ a }} {{ b }} {{ vss }} sky130_fd_pr__res_xhigh_po W={
 {{ fet("MR", "rep", "gate", "VOUT", "VSS") }}
 {{ fet("MFC", "rep_ok", "m5", "rep", "rep") }}
 {{ fet("MOK", "ok1", "m5", "rw", "VIN", size="M5") }}
-{{ fet("MDN", "ok1", "ok1", "VSS", "VSS") }}
-{{ fet("MDK", "rep_ok", "ok1", "VSS", "VSS", size="MDN") }}
+{{ fet("MDN", "ok1", "ok1", "dk", "VSS") }}
+{{ fet("MDK", "rep_ok", "ok1", "dk", "VSS", size="MDN") }}
+* MDW opens the fold's foot when not held: with MRW open, MR's current through MFC would otherwise run back through
+* MRT into MOK and MDN, about 0.75 uA from VIN at ss and 85 C after the release
+{{ fet("MDW", "dk", "held", "VSS", "VSS", size="LOGICN") }}
 * while EN is low MRE holds rep at VIN; while not held MFE holds rep_ok at VIN, the level that reads that MN cannot
 * carry the least load. MRE is not on held: after the release it would feed MR and, through MRT the wrong way round
 * and MOK, MDN from VIN, about 1.9 uA at ss and 85 C

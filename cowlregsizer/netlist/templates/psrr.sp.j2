@@ -1,6 +1,7 @@
 prereg psrr bench: VIN to VOUT at {{ psrr_load }} A and {{ psrr_cload }} F, trimmed
-{% from "bench_parts.j2" import supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
+{% from "bench_parts.j2" import integration, supplies, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
 {{ header }}
+{{ integration() }}
 * EN is a VIN-domain logic high, so it follows VIN and its ripple
 {{ supplies(extra=" AC 1") }}
 XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
