@@ -20,7 +20,11 @@ VSS    ground           substrate and return
 VREF   output    VOUT   the reference, to M2 of the error amplifier
 VBN    output    VOUT   the tail bias of the error amplifier (2 Ib into MB)
 IBUF   output    VOUT   a sink of Ib (M13) for the buffer's domain crossing
-RUN    output    VIN    high once the core runs, the release of the block's hold
+RUN    output    VIN    high once the core runs and REL is low, the release of the block's hold
+REL    input     VIN    low once the block's replica of MN carries its threshold; the core's benches tie it
+                        to VSS
+ABOVE  output    VIN    high while the detector reads the core above its threshold (the block's ramp stops
+                        on it with the tap past Vref)
 ====== ========= ====== ===========================================================
 
 Sizing
@@ -66,9 +70,13 @@ threshold               M20 (two units) carries (VIN - VSG20) / RTH. M18 and M19
                         so that the reference draws nothing from VIN, and MLE holds low at VIN, the level that
                         reads a core below its threshold
 injection               MI1 (EN) and MI2 (above low) feed RINJ from VIN into M11 while the core is below
-run                     MPU charges the hold node to VIN at once when the core is above. M25 drains it with an
-                        eighth of M20's current, and MN4, which trips near its own threshold, clears run when the
-                        node has fallen. MCLR and the NOR gate clear run at once when EN falls
+run                     MPU charges the hold node to VIN at once when the core is above and either REL is low
+                        (MPR) or run is already high (MPK, on holdb), so the replica gates the release alone.
+                        M25 drains it with an eighth of M20's current, and MN4, which trips near its own
+                        threshold, clears run when the node has fallen. MCLR and the NOR gate clear run at once
+                        when EN falls
+EN low                  MOFF holds nb at VSS, so that every NMOS copy of Ib is off and the PMOS side rests at
+                        VDD; MHB holds holdb at VIN, since M26 has no bias then
 ======================= =====================================================================================
 
 ==================================== ========================================= =============================

@@ -53,8 +53,9 @@ BENCHES = ("dc", "loop", "psrr", "leak", "startup")
 # up, and the transient's print step and end, in s
 POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.2e-6, "power_stop": 200e-6}
 # the startup bench's starts: EN's rise and its edge, and the transient's print step and end, in s; the end leaves
-# 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it
-START = {"enable_at": 1e-6, "enable_edge": 10e-9, "start_step": 20e-9, "start_stop": 41e-6}
+# 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it. With an
+# edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns.
+START = {"enable_at": 1e-6, "enable_edge": 100e-9, "start_step": 20e-9, "start_stop": 41e-6}
 # the steps of the dc bench's sweep over load, so that each point starts from one close to it
 SWEEP_STEPS = {"load_steps": 49}
 

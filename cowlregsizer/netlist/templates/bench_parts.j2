@@ -2,9 +2,12 @@
    the operating point by the path of power-up, the production trim search, and what the reading after the run
    checks where the block regulates. #}
 {% macro integration() %}
-* the power-ups switch the start-up sequence in nanoseconds; with the trapezoidal rule one of 40 mismatch samples of
-* the dc bench at tt stopped on a time step too small at the end of the load's ramp, which Gear's method passes
-.options method=gear
+* the power-ups and starts switch the start-up sequence in nanoseconds, and res_xhigh_po's voltage coefficient turns
+* its resistance negative at tens of volts, so that one wrong step of the integration can settle on a state that
+* cannot be real. With the trapezoidal rule one of 40 mismatch samples of the dc bench at tt stopped on a time step
+* too small; with Gear's method at ngspice's default tolerance a power-up of the loop bench at ss_hot ended with
+* VOUT at 5.9 V on a 2.2 V input. Both passed with Gear's method and reltol of 1e-4.
+.options method=gear reltol=1e-4
 {%- endmacro %}
 
 {% macro supplies(load="{cw_load}", vin="{vdd}", extra="") %}

@@ -1,10 +1,7 @@
 prereg startup bench: EN rising with every node at zero and from the EN-low resting state, settling against the corner's trimmed VOUT
-{% from "bench_parts.j2" import trim_sources, node_set_cards, begin, zero_node_sets, power_up, regulating, trim_search with context %}
+{% from "bench_parts.j2" import integration, trim_sources, node_set_cards, begin, zero_node_sets, power_up, regulating, trim_search with context %}
 {{ header }}
-* the starts switch the gate of MN, M7 and the least load in a few nanoseconds; with the trapezoidal rule one start at
-* ff and -40 C showed VOUT at 18 V from a 3.6 V supply for 30 ns at the release, a step of the integration and not of
-* the circuit, which Gear's method with the tighter tolerance does not show
-.options method=gear reltol=1e-4
+{{ integration() }}
 * VIN and EN. In a power-up VIN ramps from zero and EN follows it (cw_from 0); in a start VIN holds its value from
 * zero time (cw_from 1) and EN rises at cw_en_at, in {{ "%g" % (enable_edge * 1e9) }} ns. cw_en_dc is EN's level in an operating point.
 .param cw_from=0 cw_en_at={{ "%g" % (ramp / 2) }} cw_en_mid=0.5 cw_en_to={{ "%g" % ramp }} cw_en_dc=1

@@ -40,11 +40,11 @@ A cell or block is signed off only where `signoff run signoff/prereg.toml` print
 | `python -m cowlregsizer tables [--plot]` | `build/tables/DEVICE.npz` for the six device types, at five corners and three temperatures, and `build/tables/report.md`; with `--plot`, `build/tables/plots/DEVICE.png` (ID/W, gm/gds and fT against gm/ID at tt, 27 C, VSB 0 and the middle VDS node, one curve a length) |
 | `python -m cowlregsizer accuracy` (`make accuracy`) | `build/reports/tables_accuracy.md`: table lookups beside ngspice's own operating points at points off the grid |
 | `python -m cowlregsizer size spec/prereg.toml` (`make size`) | `build/prereg/sizing.json`: every size of the block and its predictions at every corner, from the specification and the tables |
-| `python -m cowlregsizer netlist` | from the sizing: `build/netlist/prereg_ea.spice` (the LVS reference), `build/netlist/prereg_core.spice`, `build/prereg/prereg.spice` (the block's schematic with the core), `build/benches/ea.sp`, and the block's benches `dc.sp`, `loop.sp`, `psrr.sp` and `leak.sp` under `build/benches/` |
+| `python -m cowlregsizer netlist` | from the sizing: `build/netlist/prereg_ea.spice` (the LVS reference), `build/netlist/prereg_core.spice`, `build/prereg/prereg.spice` (the block's schematic with the core), `build/benches/ea.sp`, and the block's benches `dc.sp`, `loop.sp`, `psrr.sp`, `leak.sp` and `startup.sp` under `build/benches/` |
 | `python -m cowlregsizer layout` | `build/gds/prereg_ea.gds`, from the sizing |
 | `signoff run signoff/prereg.toml` | `build/signoff/prereg/report.json` |
 | `python -m cowlregsizer compare` (`make compare`) | `build/reports/compare.md`: Ib and Vref of the core, and the block's EA gain, EA, buffer and output poles, VOUT at the middle code, phase margin and lower gain margin, predicted beside ngspice at five process corners and three temperatures, failing on a ratio outside 0.5 to 2; `--core` runs the core's part alone into `build/reports/compare_core.md` |
-| `python -m cowlregsizer read BENCH FOLDER` | nothing: run by `signoff` after each run of the dc, loop and psrr benches, it fails the run unless the loop regulated where the bench measured, and prints the loop bench's gain_margin_low |
+| `python -m cowlregsizer read BENCH FOLDER` | nothing: run by `signoff` after each run of the dc, loop, psrr, leak and startup benches; it fails the run unless the loop regulated where the bench measured (the leak bench: unless the block rests in its EN-low state), prints the loop bench's gain_margin_low, and prints the startup bench's settling times, peak and releases |
 | `make crossings` | `build/signoff/prereg-crossings.sim.dc/`: the dc bench on the schematic at the PVT crossings of `signoff/prereg.crossings.toml`, beyond the locked corners; run outside CI |
 
 Every command takes `--build FOLDER` (default `build`), which must come before the subcommand, as in `python -m cowlregsizer --build FOLDER size spec/prereg.toml`. The paths above then lie under FOLDER in place of `build/`, and `make BUILD=FOLDER` passes it on.
