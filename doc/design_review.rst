@@ -62,7 +62,7 @@ First review
        keeps the tap pole and the gate capacitance of MN.
      - The block is built this way, and the sizer's small-signal loop model (with the tap, MN's gate and the
        EA's supply from VOUT) sets Cc for 55 degrees at every corner, load and capacitance. The loop bench meets
-       the phase_margin row on the schematic at every corner and combination, least 55.5 degrees at ss_hot,
+       the phase_margin row on the schematic at every corner and combination, least 55.1 degrees at ss_hot,
        VIN 2.2 V, 0.1 mA and 100 pF, where the sizer predicts 55.3 degrees. The extracted row waits for the
        block's layout (pending row prereg:spec:phase_margin).
    * - DR6
@@ -70,23 +70,32 @@ First review
        to start.
      - Blocks startup_time and duty_cycle
      - Replaced by the start-up sequence of R2-1 and R2-2.
-     - Not covered yet (pending rows prereg:spec:startup_time and prereg:spec:duty_cycle).
+     - The startup bench at every corner of the specification, from every node at zero and from the EN-low state,
+       at VIN 2.2 and 3.6 V, 0.1 and 5 mA, 20 and 100 pF: every one of the 144 starts released once and settled
+       within 3.65 us on the schematic. The EA output is held at MH's replica of M7's VGS, so it never floats. The
+       duty bench waits for the next issue (pending row prereg:spec:duty_cycle), and the extracted rows for the
+       block's layout.
    * - DR7
      - With the start-up device removed, VOUT parks near 0.8 V and a settling time taken against the run's own
        final value passes.
      - A planted fault passes
      - startup_time is measured against the corner's trimmed VOUT, a run that never enters the band prints a
        time past the limit, and every transient bench checks the core current.
-     - Not covered yet (pending row cowlregsizer:fault:startup_removed). Note that the core alone, without
-       its injection, starts by itself at ff and 85 C, so the fault must be judged where it stays off.
+     - The fault startup_removed (RINJ left out of the core), caught in the sign-off run: at ss and -40 C the core
+       stays off, the ramp carries VOUT to 1.8 V and startup_time reads 40 us (the run's length after EN), while at
+       the corners where the core starts by itself the start settles. The startup bench measures against the
+       corner's trimmed VOUT from a power-up, and reads the last point of each start against the regulation
+       windows (run high among them), printing a time past the limit where it fails them
+       (``tests/test_start_reading.py``).
    * - DR8
      - With EN low and the divider connected, 0.15 to 0.9 uA flows from VIN.
      - Blocks disabled_leakage
      - An EN switch opens the foot of the divider. The core's detector reference, which drew about 1 uA from
        VIN with EN low, is opened by MTE, and MLE holds the detector's output.
-     - The leak bench at every corner: 0.15 to 40 nA at -40 and 27 C, 147 to 851 nA at 85 C, where VOUT rests
-       near 0.3 V and the native pass device's subthreshold current runs the core. The row stays missed at
-       85 C (pending row stretch:disabled_leakage).
+     - The leak bench at every corner, from a power-up with EN low and the reading's check of the EN-low state:
+       0.15 to 82.2 nA (fs_hot) against 100 nA, with VOUT resting at 0.26 to 0.44 V, now that EN low also switches
+       the core and the EA off (M8). The extracted row waits for the block's layout (pending row
+       stretch:disabled_leakage).
    * - DR9
      - At ss, 85 C, low resistance and VIN 3.6 V the quiescent current is about 26.5 uA, not 25 uA.
      - Degrades margin
@@ -141,16 +150,16 @@ Measured on a draft of the block
        phase margin 41.2 degrees with Cc of 1.5 pF, 50.9 with 2 pF and 62.0 with 3 pF, always at 0.1 mA and
        100 pF at a hot corner.
      - The sizer holds 55 degrees before extraction and chose Cc of 44 um a side (3.9 pF).
-     - The loop bench at every corner and combination on the schematic, least 55.5 degrees at ss_hot, VIN
+     - The loop bench at every corner and combination on the schematic, least 55.1 degrees at ss_hot, VIN
        2.2 V, 0.1 mA and 100 pF, as in the draft at a hot corner with 0.1 mA and 100 pF.
    * - M4
      - The loop bench's operating point at ss, -40 C, VIN 3.6 V and 0.1 mA landed with the hold engaged.
      - Every bench checks the core current where it measures.
-     - The reading after each run of the dc, loop and psrr benches fails it where the drop across Rs, and so the
-       core current, is under half its lowest design value (``test_dc_bench_fails_on_a_core_just_under_its_floor``).
-       The hold is not built, so the run signal drives nothing in the block yet and the benches do not read it:
-       in DC the detector can settle with run low while the core runs. The hold's check comes with the hold.
-       Since M7 below, no bench solves the block from scratch.
+     - The reading after each run of the dc, loop, psrr and startup benches fails it where the drop across Rs, and
+       so the core current, is under half its lowest design value
+       (``test_dc_bench_fails_on_a_core_just_under_its_floor``), and where run is under half of VIN, so that a
+       point measured with the hold engaged fails (``tests/test_reading.py``, run just over and just under half of
+       VIN). Since M7 below, no bench solves the block from scratch.
 
 Second review
 -------------
@@ -170,9 +179,11 @@ Second review
      - Threatens startup_peak
      - While held, M7 is cut off by a series switch, the EA output sits at a replica of M7's gate-source
        voltage, and R3 and M6 join only at the release.
-     - Not covered yet, because the hold and the startup bench of the block are not built (pending row
-       prereg:spec:startup_peak). The core's run signal, which releases the hold, rises exactly once in every
-       start of the comparison.
+     - The startup bench at every corner and combination: the highest peak on the schematic is 1.2820 V at
+       ss_cold, VIN 3.6 V, 0.1 mA and 100 pF, against 1.32 V, and run rises exactly once in each of the 144
+       starts. The sizer predicts the release's VOUT and a peak that leaves out the loop's overshoot, up to 77 mV
+       under the bench (``doc/prereg.rst``, Start-up and enable). The extracted row waits for the block's layout
+       (pending row prereg:spec:startup_peak).
    * - R2-2
      - A permitted load step at ss and -40 C dips VOUT below what the core needs, a hold with no memory
        re-engages, and VOUT collapses.
@@ -186,15 +197,20 @@ Second review
      - A short EN-low interval leaves the gate of MN at VSS while the core runs on, so the release finds Cc far
        from its regulation voltage.
      - Threatens duty_cycle
-     - The release also waits for the gate of MN to come up to VOUT.
-     - Not covered yet (pending row prereg:spec:duty_cycle).
+     - The release also waits for the gate of MN to come up to VOUT; after the fourth review (F1), for a replica
+       of MN to read that MN can carry the least load.
+     - In part. The release needs rep_ok, which reads MR's current against its threshold, and run once set is
+       kept whatever rep_ok reads (``tests/test_start_sequence.py`` on the product's macro at ss, -40 C and sf,
+       85 C). The startup bench's restart from the EN-low state releases once at every corner. The 0.2 us EN-low
+       interval is the duty bench's, which waits for the next issue (pending row prereg:spec:duty_cycle).
    * - R3-2
      - The injection into M11 raises every NMOS copy of the core current, so a detector on that side can read a
        dead core as running.
      - Threatens duty_cycle and startup_time
      - The sequence reads a copy of M8's current, the PMOS side, which the injection cannot raise.
      - A test of the core on a stepped rail at ss and -40 C, where 10 us at 0.4 V brings run low and keeps it
-       low while the injection runs, and the core restarts when the rail returns.
+       low while the injection runs, and the core restarts when the rail returns. In the block the detector's copy
+       is M15, on the PMOS side, and the startup bench's starts release once each.
 
 Measured on the block's schematic
 ---------------------------------
@@ -234,6 +250,15 @@ Measured on the block's schematic
        corners: 1080 runs, none void, and no gmin step in any log. The fault m11_w_doubled fails vout_low in the
        sign-off run. The dc bench at the 16 crossings of ``signoff/prereg.crossings.toml`` (``make crossings``)
        held every dc row: VOUT 1.1983 to 1.2160 V trimmed, quiescent current at most 27.3 uA.
+   * - M8
+     - The leak bench at every corner: with EN low the core kept running with VOUT near 0.3 V, fed by the native
+       device's subthreshold current, and VIN drew 147 to 851 nA at 85 C against 100 nA.
+     - EN low switches the core and the EA off: MOFF holds the core's nb at VSS, MED the EA output, MGD the gate of
+       MN, and the hold, the ramp, the least load and the replica's comparison are all off; MHB, MTE, MRE and MFE
+       hold the VIN-domain nodes at the levels that hold.
+     - The leak bench, whose reading fails unless the gate of MN is at most 10 mV, the drop across Rs under 2 %
+       of its design value and VOUT between 0 and its target: 0.15 to 82.2 nA over the nine corners, VOUT at 0.26
+       to 0.44 V (``tests/test_start_reading.py`` holds each check just inside and just outside).
 
 Fourth review
 -------------
@@ -247,6 +272,17 @@ Fourth review
      - Severity
      - Change
      - Covered by
+   * - F1
+     - At 85 C the native follower carries 0.1 mA with its gate -0.04 to +0.07 V from VOUT, so a release that
+       waits for the gate to reach VOUT came at sf, 85 C, VIN 3.6 V only after VOUT had passed 1.32 V.
+     - Blocks startup_peak at sf, 85 C
+     - The release waits for a scaled native replica of MN to carry a share of the least load, and the ramp stops
+       once the core runs and the tap passes Vref. The replica gates the release alone.
+     - MR (1 : 66) against comparator_share of Ib, so that the threshold in MN is 37 to 68 uA over the corners
+       (half of 0.1 mA at tt), with MPL drawing the least load while held; ``tests/test_start_sequence.py``
+       finds the trip within 5 % of the sizer's threshold at ss, -40 C and sf, 85 C, and starts the block with
+       no load at tt and ff, 85 C, where run stays high for 50 us. The startup bench at sf_hot, VIN 3.6 V,
+       0.1 mA and 100 pF peaks at 1.228 V.
    * - F2
      - Regulation windows set around the sizer's nominal point would void the faulted runs of m11_w_doubled,
        whose Vref is about 13 % low, instead of failing its row, and applied at EN-low points they would fail a
@@ -255,6 +291,7 @@ Fourth review
      - The windows apply only where the block is enabled and regulating, and are relative to the run's own Vref
        and VIN. EN-low points check the gate at VSS, the core current under a floor and VOUT between 0 and its
        target.
-     - In part. The dc, loop and psrr benches read the windows after each run, and m11_w_doubled fails vout_low
-       in the sign-off run. The leak bench checks only that the gate of MN is at VSS; its EN-low checks come with
-       the start-up sequence (pending row stretch:disabled_leakage).
+     - The dc, loop, psrr and startup benches read the windows after each run (run high among them since the
+       start-up sequence, M4), and m11_w_doubled fails vout_low in the sign-off run. The leak bench's reading
+       checks the EN-low state instead, and the startup bench's starts from the EN-low state are judged only at
+       their end.

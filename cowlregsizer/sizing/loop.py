@@ -175,7 +175,7 @@ def margin(system, low=1e2, high=1e9):
 def small_signal(block, corner, vin, load, capacitance, with_slope=False):
     """The loop at one point, apart from Cc: gains, conductances, capacitances and uncompensated poles in rad/s."""
     key = ("loop", corner, vin, load, capacitance, with_slope) + \
-        tuple(block.device(name).count for name in ("MN", "M6", "M7"))
+        tuple(block.device(name).count for name in ("MN", "M6", "M7", "MH"))
     if key not in block.points:
         with leading(origin(block, corner, vin)):
             block.points[key] = _small_signal(block, corner, vin, load, capacitance, with_slope)
@@ -255,6 +255,15 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
     m6 = mos(p5, args6, vsg6, size_of(m6_device))
     r3 = block.choices.r3_ohms * scale
 
+    # what the start-up sequence leaves on the EA output once released: MH, its gate and drain there and its source
+    # floating under them on MHW's leakage, so that its gate meets the body at the EA output's level; its
+    # gate-source capacitance, overlap included, is in series with the junctions of its sources and MHW's drain,
+    # which the tables do not hold, and counts in full, an upper bound; and MED, off, by its drain
+    mh_device, med_device = block.device("MH"), block.device("MGD")
+    mh = mos(n5, (process, temperature, mh_device.length, eaout, 0.1), 0.0, size_of(mh_device))
+    med = mos(n5, (process, temperature, med_device.length, 0.0, max(0.1, eaout)), 0.0, size_of(med_device))
+    c_hold = mh["cgb"] + mh["cgs"] + mh["cdd"] + med["cgd"] + med["cdd"]
+
     # pass device, drain on VIN
     mn = mos(block.table("MN"), (process, temperature, mn_device.length, vout, vin - vout), point["vgs_mn"],
              size_of(mn_device))
@@ -290,13 +299,14 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
         Branch("ns", GROUND, 1 / bias["rs"]),
         Branch("vref", "dref", 1 / r2),
         Branch("gate", GROUND, 1 / r3),
+        Branch("eaout", GROUND, 0.0, c_hold),
         Branch("vout", GROUND, 0.0, capacitance),
     ]
 
     # the paper's lumped figures of the same point [6 to 10, 18 to 23]; buffer_held is the gate's pole with VOUT
     # held, as the comparison's buffer stage measures it
     follower = mn["gm"] / (mn["gm"] + mn["gmb"] + mn["gds"] + 1 / (r0 + r1))
-    c_ea = m2["cdd"] + m4["cdd"] + m7["cgg"]
+    c_ea = m2["cdd"] + m4["cdd"] + m7["cgg"] + c_hold
     c_gate = mn["cgd"] + (1 - follower) * mn["cgs"] + m7["cdd"] + m6["cdd"]
     r_ea = 1 / (m2["gds"] + m4["gds"])
     r_buffer = 1 / (m6["gds"] + m7["gds"] + 1 / r3)
@@ -309,7 +319,7 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
     system = matrices(devices, branches, r0)
     return {"ea_gain": m1["gm"] * r_ea, "buffer_gain": m7["gm"] * r_buffer, "follower_gain": follower,
             "beta1": r1 / (r0 + r1), "poles": poles, "gm1": m1["gm"], "gm7": m7["gm"], "r_ea": r_ea,
-            "r_buffer": r_buffer, "c_ea": c_ea, "c_gate": c_gate, "system": system, "dc": dc_paths(system[0]),
+            "r_buffer": r_buffer, "c_ea": c_ea, "c_hold": c_hold, "c_gate": c_gate, "system": system, "dc": dc_paths(system[0]),
             "point": point}
 
 

@@ -178,7 +178,9 @@ def _size(spec, choices, tables, ea):
     block.divider = design_divider(spec, choices, (vrefs[0], vrefs[-1]), spread)
 
     checks = {"headroom": choose_pass_device(block), "quiescent": choose_buffer_ratio(block),
-              "window": choose_m7(block), "crossing": check_crossing(block), "margin": choose_cc(block)}
+              "window": choose_m7(block), "crossing": check_crossing(block)}
+    start.size_hold(block)
+    checks["margin"] = choose_cc(block)
     checks["lower_margin"] = check_lower_margin(block)
     start.size_start(block)
     return block, checks

@@ -43,7 +43,8 @@ def predictions(block, corner, vins):
             "vin": vin, "ea_gain": small["ea_gain"], "buffer_gain": small["buffer_gain"],
             "follower_gain": small["follower_gain"], "beta1": small["beta1"], "gm1": small["gm1"], "gm7": small["gm7"],
             "poles_hz": {name: value * hertz for name, value in dict(small["poles"], **split["poles"]).items()},
-            "zero_hz": split["zero"] * hertz, "margins": margins,
+            "zero_hz": split["zero"] * hertz, "eaout": small["point"]["vgs_m7"], "c_ea": small["c_ea"],
+            "c_hold": small["c_hold"], "margins": margins,
             "iq": {f"{load:g}": operating_point(block, corner, vin, load)["iq"] for load in spec.loads},
             "iq_with_slope": {f"{load:g}": operating_point(block, corner, vin, load, True)["iq"]
                               for load in spec.loads},

@@ -58,23 +58,11 @@ def gate_capacitance(block, corner):
     return mim_capacitance(block.cc_side, block.cc_side, corner.cap) + 2e-15 * size_of(mn) * mn.length
 
 
-def size_start(block):
-    """The replica, the least load while held, the hold of the EA output and the ramp, chosen in that order."""
+def size_hold(block):
+    """The hold of the EA output, RH and MH, chosen before Cc: MH stays on the EA output once released."""
     spec, start = block.spec, block.choices.start
     corners = spec.corners + spec.grid
-    mn = block.device("MN")
-    ratio = replica_ratio(block)
-    block.devices["MR"] = replace(block.choices.devices["MR"], width=round(size_of(mn) / ratio, 3), count=1)
-    block.replica_ratio = ratio
-
-    # the least load while held, MPL with its gate at VIN: margin times the highest threshold with VOUT at the
-    # lowest VOUT of a release, at the lowest VIN and the corner that leaves it least; a resistor of
-    # res_xhigh_po this short carries a voltage coefficient that let a start run away numerically
-    thresholds = [ratio * replica_threshold(block, corner) for corner in corners]
     sheets = [reference(block, corner)["sheet"] for corner in corners]
-    unit = replace(block.choices.devices["MPL"], width=1.0, count=1)
-    least = min(preload_current(block, unit, corner, min(spec.vins), start["release_vout"]) for corner in corners)
-    block.devices["MPL"] = replace(unit, width=round(start["preload_margin"] * max(thresholds) / least, 2))
 
     # the hold of the EA output: hold_drive times the EA's tail at the lowest VIN, through M7's VGS there
     tail = max(block.core.devices["M12"].count / block.core.devices["M9"].count * reference(block, corner)["ib"]
@@ -93,7 +81,27 @@ def size_start(block):
                                   count=max(1, round(m7.count * m7.width * hold / point["m7_current"]
                                                      / block.choices.devices["MH"].width)))
 
+
+def size_start(block):
+    """The replica, the least load while held and the ramp, chosen in that order, after the hold and Cc."""
+    spec, start = block.spec, block.choices.start
+    corners = spec.corners + spec.grid
+    mn = block.device("MN")
+    ratio = replica_ratio(block)
+    block.devices["MR"] = replace(block.choices.devices["MR"], width=round(size_of(mn) / ratio, 3), count=1)
+    block.replica_ratio = ratio
+
+    # the least load while held, MPL with its gate at VIN: margin times the highest threshold with VOUT at the
+    # lowest VOUT of a release, at the lowest VIN and the corner that leaves it least; a resistor of
+    # res_xhigh_po this short carries a voltage coefficient that let a start run away numerically
+    thresholds = [ratio * replica_threshold(block, corner) for corner in corners]
+    sheets = [reference(block, corner)["sheet"] for corner in corners]
+    unit = replace(block.choices.devices["MPL"], width=1.0, count=1)
+    least = min(preload_current(block, unit, corner, min(spec.vins), start["release_vout"]) for corner in corners)
+    block.devices["MPL"] = replace(unit, width=round(start["preload_margin"] * max(thresholds) / least, 2))
+
     # the ramp: from VSS to the gate of the slowest case through RSU within ramp_share of startup_time
+    vin = min(spec.vins)
     corner, gate = max(((corner, operating_point(block, corner, vin, max(spec.loads))["gate"])
                         for corner in spec.corners), key=lambda pair: pair[1])
     time = start["ramp_share"] * spec.startup_time

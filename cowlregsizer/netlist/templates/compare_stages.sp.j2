@@ -23,6 +23,11 @@ VT{{ bit }} trim{{ bit }} 0 {{ rail if (code // 2 ** bit) % 2 else 0 }}
 * EA stage: INP driven, the output loaded by M7's gate, whose drain sits at the block's gate voltage
 XEEA vea 0 e_inp e_inn e_out e_vbn prereg_ea
 {{ fet("M7", "e_gate", "e_out", "0", "0", prefix="E") }}
+* and by what the block leaves on the EA output once released: the hold's replica MH with its switch MHW open, and
+* MED; their leakage, a few nA at 85 C, moves the EA output by millivolts
+{{ fet("MH", "e_out", "e_out", "e_hs", "0", prefix="E") }}
+{{ fet("MHW", "e_hs", "0", "0", "0", size="MS7", prefix="E") }}
+{{ fet("MED", "e_out", "0", "0", "0", size="MGD", prefix="E") }}
 VEINP e_inp 0 DC 0 AC 1
 VEINN e_inn 0 0
 VEVBN e_vbn 0 0

@@ -13,13 +13,13 @@ VIBUF vdd ibuf 0
 XDUT vdd vin en 0 vref vbn ibuf run 0 above prereg_core
 
 .control
-save v(run) v(xdut.above) v(en) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(run) v(above) v(en) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 85u uic
 meas tran ib_settled find @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at=19u
 meas tran run_after_dip min v(run) from=20u to=39u
 meas tran run_fall when v(run)={{ vin / 2 }} fall=1
 meas tran run_in_drop max v(run) from=49u to=50u
-meas tran above_in_drop max v(xdut.above) from=49u to=50u
+meas tran above_in_drop max v(above) from=49u to=50u
 meas tran ib_restarted find @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id] at=79u
 meas tran run_restarted find v(run) at=79u
 meas tran en_fall when v(en)={{ vin / 2 }} fall=1
