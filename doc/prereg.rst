@@ -51,7 +51,7 @@ MS7     nfet_g5v0d10v5       4 x W10/L0.5                 M7's series switch in 
 MGD     nfet_g5v0d10v5       W5/L0.5                      holds the gate of MN at VSS when EN is low
 MED     nfet_g5v0d10v5       W5/L0.5                      holds the EA output at VSS when EN is low
 MH      nfet_g5v0d10v5       22 x W5/L0.5                 replica of M7: holds the EA output at M7's VGS while held
-RH      res_xhigh_po         W0.35/L9.6, 140.8 kOhm       feeds MH from VIN while held (MHS, MHW switch it)
+RH      res_xhigh_po         W0.35/L19.1, 140.8 kOhm      feeds MH from VIN while held (MHS, MHW switch it)
 RSU     res_xhigh_po         W0.35/L93.7, 691.0 kOhm      the ramp of the gate of MN from VIN while held
 MSU1..3 pfet_g5v0d10v5       W5/L0.5                      switch the ramp: on while held, off once the core is
                                                           above and the tap has passed Vref
@@ -126,14 +126,15 @@ choices, their checks and the design checks' table), ``divider.py`` (divider and
 #. Cc. The smallest square Cc, in steps of 0.5 um on its side, with a phase margin of 55 degrees at every corner,
    VIN, load and capacitance of the specification. The margin is that of a small-signal model of the block built
    from the tables: the EA with its mirror and tail, the core's beta multiplier, reference branch and tail bias on
-   VOUT, the buffer, MN with its bootstrapped gate capacitance, the divider tap and the load. It is read as the
-   loop bench will read it, by a probe between VOUT and VSNS, so that VOUT's own paths into the EA through its
-   supply, VREF and VBN are in it. The worst case is ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, at 55.3 degrees.
+   VOUT, the buffer, MN with its bootstrapped gate capacitance, the divider tap, the load, and what the start-up
+   sequence leaves on the EA output once released (MH and MED, 74 fF at tt; MH is sized before Cc). It is read
+   as the loop bench will read it, by a probe between VOUT and VSNS, so that VOUT's own paths into the EA through
+   its supply, VREF and VBN are in it. The worst case is ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, at 55.3 degrees.
 
 At tt, 27 C, VIN 2.2 V, 0.1 mA and 20 pF the sizer's loop has an EA gain of 93, a buffer gain of 23 and a
-follower gain of 0.85, with beta1 of 0.58. Its uncompensated poles lie at 0.66 MHz (EA), 12 MHz (buffer),
-23 MHz (output), 3.7 MHz (tap) and 3.3 MHz (the EA's mirror). Cc moves the EA and buffer poles to 404 Hz and
-140 MHz, with its right-half-plane zero at 4.1 MHz, and the crossover lies at 0.42 MHz.
+follower gain of 0.85, with beta1 of 0.58. Its uncompensated poles lie at 0.29 MHz (EA), 12 MHz (buffer),
+23 MHz (output), 3.7 MHz (tap) and 3.3 MHz (the EA's mirror). Cc moves the EA and buffer poles to 403 Hz and
+85 MHz, with its right-half-plane zero at 4.1 MHz, and the crossover lies at 0.42 MHz.
 
 The loop bench holds this model to ngspice at every corner of the specification, and ``cowlregsizer compare`` at
 every process corner and temperature of the grid (`Loop, PSRR and leakage benches`_, `Predictions beside
@@ -213,15 +214,26 @@ Operating points
 The block's DC equations have solutions besides the regulating one: the state with no current in the core, states
 with VOUT parked near 0.75 V, and states that cannot be real (VOUT of 14.45 V on a 3.6 V input). ngspice's
 convergence aids land in them, and the gmin steps on the way overflow the body term of res_xhigh_po, which prints
-an 'Error:' line and voids a run under signoff. The dc, loop and psrr benches therefore never solve the block from
-scratch. Each analysis starts from the state that a power-up leaves:
+an 'Error:' line and voids a run under signoff. No bench therefore solves the block from scratch. Each analysis
+starts from the state that a power-up leaves:
 
-#. A transient with every node at zero (``uic``) ramps VIN from 0 V in 10 us with EN following it, applies the
-   bench's load from 20 to 30 us, once VOUT has come up, and runs to 200 us.
-#. The voltage of every net of the block at 200 us goes into a parameter, one for each net (40 of them, listed by
+#. Every node set goes back to zero, since with ``uic`` ngspice starts a transient from the node sets where it
+   has no ``.ic``. A transient with every node at zero then ramps VIN from 0 V in 10 us with EN following it (the
+   start-up sequence runs on the way), applies the bench's load from 20 to 30 us, once VOUT has come up, and runs
+   to 200 us in steps of at most 1 us. The leak bench and the startup bench's EN-low state keep EN low throughout.
+#. The voltage of every net of the block at 200 us goes into a parameter, one for each net (58 of them, listed by
    ``cowlregsizer.netlist.inner_nets`` from the rendered netlists), and each net carries a node set on its
    parameter. ``alterparam`` and ``reset`` apply them, and ``reset`` also brings back the corner's temperature.
 #. The next ``op`` or DC sweep starts from those node sets and converges in Newton's method alone.
+
+A ``reset`` re-evaluates the kit's model parameters, so a bench resets only before an analysis that follows a
+change, and one reset applies every change made since the last. Taking out the resets that followed one another,
+and raising the power-up's largest step from 0.2 to 1 us, cut a run of the startup bench at ss_cold, VIN 3.6 V,
+0.1 mA and 100 pF from 11.5 to 8.8 s, and one of the loop bench at VIN 2.2 V from 4.7 to 3.1 s, on one core.
+``signoff sim`` of all five benches at ss_cold gave the same figures to 8 digits as the sign-off run before both
+changes, apart from one restart time 0.1 ns shorter, and took 3 min 17 s on two cores, against 4 min 25 s with
+only the resets taken out. The starts themselves keep
+their 20 ns step: at 50 ns the peak of the same start read 0.5 mV low.
 
 A bench runs this twice: once at 27 C and the middle code, from which the trim search sweeps the code up and
 down, and once at the corner's temperature and the code found. A DC sweep of VIN from 3.6 V at sf_cold failed
@@ -346,6 +358,134 @@ sizer's 23.6 mV, and the stretch row vout_spread, which reads the mean plus 3 si
 30 mV, is missed at 67 mV. The trim brings every sample to within 6 mV of 1.20 V at 27 C (1.1941 to
 1.2065 V over both loads).
 
+Start-up and enable
+-------------------
+
+The block keeps the four rules of "Start-up and enable" in the architecture. EN low switches the core and the EA
+off; when EN rises, the sequence holds the buffer while a ramp brings up the gate of MN, and releases the loop (the
+core's signal run) once the core runs and a replica of MN reads that MN can carry the least load. The core's
+detector, injection and run, with its hysteresis and delay, are described in ``doc/prereg_core.rst``.
+
+====================== =========================== ============================== ================================
+Part                   EN low                      Held (EN high, run low)        Released (run high)
+====================== =========================== ============================== ================================
+core                   off: MOFF holds nb at VSS,  runs once the injection into   runs
+                       the PMOS side rests at VOUT M11 has started it
+injection (MI1, MI2,   off                         on while the core current is   off (under 5 pA)
+RINJ)                                              under its set threshold
+EA                     off (its tail copies the    runs; its output held by MH    drives M7
+                       core), output at VSS (MED)
+M7                     source switch MS7 open      MS7 open                       MS7 closed
+R3, M6                 open (MS3, MS6)             open                           connected
+gate of MN             at VSS (MGD)                ramped by RSU until the core   driven by M6, R3 and M7
+                                                   is above and the tap has
+                                                   passed Vref
+MH, RH (hold)          off                         the EA output at a replica of  off
+                                                   M7's VGS, 3 times the EA's
+                                                   tail at VIN 2.2 V
+MPL (least load)       off                         draws the least load from VOUT off
+MR and its comparison  off; rep and rep_ok at VIN  MR against comparator_share    off; rep_ok at VIN (MFE)
+(MRW, MDW)             (not ok)                    of Ib; rep_ok falls once MR
+                                                   carries more
+tap comparison (M1C,   off (MTS); tp at VIN (MTE)  on, on the EA's tail bias      off
+M2C, MCC)
+divider foot (MEN)     open                        closed                         closed
+run                    low at once (MCLR and the   set once the core is above and kept by MPK while the core is
+                       NOR gate)                   rep_ok is low                  above; falls after the core has
+                                                                                  stayed under its clear threshold
+                                                                                  for the delay, or at once with EN
+====================== =========================== ============================== ================================
+
+Three details decided the circuit:
+
+- The replica cannot be read by a PMOS from VIN. MR's drain falls no further than VOUT, which with VIN at 2.2 V
+  and VOUT near 1.2 V leaves such a PMOS under 1 V of gate drive, short of the 1.1 V that a 5 V PMOS needs at ss
+  and -40 C, and down there MR loses most of its current to DIBL (a W3/L0.6 native device carried 4.3 uA at a
+  drain-source voltage of 1.9 V and 0.9 uA at 0.4 V, tt and 27 C).
+  In the first draft of the sequence the release never came at ss, -40 C, VIN 2.2 V and 0.1 mA, and the ramp
+  stopped at VOUT 1.287 V. The comparison is therefore folded: MRT feeds rep with 2 Ib, MFC (a wide PMOS on M5's
+  gate) holds rep a little under VIN, so that MR keeps nearly MN's drain voltage, and folds what MR leaves into
+  rep_ok against MDK's copy of Ib. Its copies work at other drain voltages than M5 and MDN, so it trips near 0.77
+  of Ib rather than at Ib; the sizer takes that share (``start.comparator_share``), and
+  ``tests/test_start_sequence.py`` holds it at ss, -40 C and sf, 85 C.
+- The least load is drawn while held. With no load, or with a light one that VOUT has not yet raised, MN carries
+  only the block's own few microamperes, the replica reads that MN cannot carry the least load, and the release
+  waits for the ramp's backstop. MPL draws the least load times ``start.preload_margin`` from VOUT while held, so
+  that the replica reads MN's gate drive and not the tile's load. A first version drew it through a 2 um long
+  res_xhigh_po, whose voltage coefficient let one start run away numerically to 20 V on a 3.6 V input; MPL is an
+  NMOS with its gate at VIN.
+- After the release the replica's path stays off: MRW opens its feed and MDW the fold's foot, and MRE pulls rep up
+  only while EN is low. A version that held rep at VIN after the release drew 1.9 uA more from VIN at ss, 85 C.
+
+The sizer (``cowlregsizer/sizing/start.py``) chooses RH and MH before Cc, since MH stays on the EA output, and
+the rest after it:
+
+==================== ====================================================================================
+Choice               Rule
+==================== ====================================================================================
+replica ratio        MN over MR, so that the threshold in MN (ratio times comparator_share times Ib) is
+                     ``threshold_share`` (0.5) of the least load at tt and 27 C: 66, MR W2.273/L0.6
+MPL                  its current with the gate at the lowest VIN and VOUT at ``release_vout`` (0.5 V) carries
+                     ``preload_margin`` (1.5) times the highest threshold of any corner: W2.32/L1
+RH, MH               RH feeds MH with ``hold_drive`` (3) times the EA's tail at VIN 2.2 V through M7's highest
+                     VGS, at the highest sheet resistance; MH has M7's current density at tt and VIN 3.0 V
+RSU                  from VIN, it carries the gate of the slowest case (5 mA, VIN 2.2 V, the highest gate of
+                     any corner) from VSS within ``ramp_share`` (0.3) of startup_time, through Cc and MN's gate
+==================== ====================================================================================
+
+and predicts at every corner and VIN, in ``sizing.json`` under ``by_vin[].start``:
+
+===================== ==============================================================================================
+Field                 Meaning
+===================== ==============================================================================================
+threshold             MN's current at which the release comes (A)
+vgs_least_load        MN's VGS where it carries the least load, VOUT at the target (V)
+vgs_threshold         MN's VGS at the threshold (V)
+release_vout          the least VOUT at which the core carries half its current: M9's diode, 0.1 V for M10 and Ib
+                      Rs, or M11's diode and 0.1 V for M8 (V)
+preload               MPL's current there (A)
+run_delay             the core's delay of run: CD from VIN to MN4's threshold at an eighth of M20's current (s)
+by_load.ramp_time     RSU's time to carry the gate from VSS to release_vout plus MN's VGS at the load (s)
+by_load.peak          the larger of the trimmed VOUT and release_vout plus the step of VOUT when MPL stops (V)
+===================== ==============================================================================================
+
+The peak prediction leaves out the loop's own overshoot after the release, which the startup bench shows to be
+the larger part: the bench's peaks lie up to 77 mV above the prediction (ss_cold), always at 0.1 mA, 100 pF and
+VIN 3.6 V, where the light load and the large capacitance leave VOUT slowest to come back.
+
+The figures below are the sizer's from ``sizing.json`` and the startup bench's from ``signoff run
+signoff/prereg.toml`` on the schematic, at the commit named in `Loop, PSRR and leakage benches`_. The sizer's
+columns give the release's VOUT and the threshold at VIN 2.2 V, the longest ramp at 5 mA and the shortest delay of
+run over both VINs, and the highest predicted peak; the bench's give the longest settling time from zero and the
+highest peak of the eight combinations with where each occurs, and the longest settling time from the EN-low state.
+Every one of the 144 starts released exactly once (the stretch row release_count).
+
+=========== ======== ======= ======= ======= ======= ====== ====================== ======= ====================== =====
+Corner      Release  Thresh. Ramp,   Delay   Peak,   Settle At (VIN, load, CL)     Peak,   At (VIN, load, CL)     From
+            VOUT, V  uA      5 mA us us      sizer V us                            bench V                        EN-low
+                                                                                                                  us
+=========== ======== ======= ======= ======= ======= ====== ====================== ======= ====================== =====
+tt          0.643    49.9    1.87    5.97    1.199   2.62   2.2 V, 5 mA, 100 pF    1.2285  3.6 V, 0.1 mA, 100 pF  2.67 
+ss_cold     0.838    48.5    2.06    4.45    1.205   2.58   2.2 V, 5 mA, 100 pF    1.2820  3.6 V, 0.1 mA, 100 pF  2.06 
+ss_hot      0.659    67.7    1.51    4.39    1.206   1.88   2.2 V, 5 mA, 100 pF    1.2546  3.6 V, 0.1 mA, 100 pF  1.95 
+ff_cold     0.652    36.7    2.38    7.87    1.207   3.59   2.2 V, 5 mA, 100 pF    1.2276  3.6 V, 0.1 mA, 100 pF  3.65 
+ff_hot      0.467    51.1    1.59    7.78    1.208   3.59   2.2 V, 5 mA, 20 pF     1.2076  3.6 V, 0.1 mA, 100 pF  3.61 
+sf_cold     0.881    40.8    2.57    6.47    1.205   2.82   2.2 V, 5 mA, 100 pF    1.2628  3.6 V, 0.1 mA, 100 pF  2.83 
+sf_hot      0.696    57.1    1.86    6.37    1.204   2.66   2.2 V, 5 mA, 20 pF     1.2278  3.6 V, 0.1 mA, 100 pF  2.86 
+fs_cold     0.604    42.6    1.95    5.57    1.210   2.78   2.2 V, 5 mA, 100 pF    1.2731  3.6 V, 0.1 mA, 100 pF  2.78 
+fs_hot      0.479    59.2    1.48    5.53    1.216   2.73   2.2 V, 5 mA, 20 pF     1.2279  3.6 V, 0.1 mA, 100 pF  2.73
+=========== ======== ======= ======= ======= ======= ====== ====================== ======= ====================== =====
+
+The longest start is 3.59 us at ff_cold and ff_hot, VIN 2.2 V and 5 mA, against startup_time's 20 us, and the
+highest peak 1.2820 V at ss_cold, VIN 3.6 V, 0.1 mA and 100 pF, against startup_peak's 1.32 V. The fault
+startup_removed (RINJ left out of the core) fails startup_time in the same run: at ss and -40 C the core never
+starts, the ramp carries VOUT to 1.8 V and the start never settles.
+
+``tests/test_start_sequence.py`` runs the product's sequence macro alone, held, with VOUT at 1.2 V and M5 at 1 uA,
+and finds the trip between 0.769 and 0.794 uA in MR at ss, -40 C, VIN 2.2 V and between 0.754 and 0.779 uA at sf,
+85 C, VIN 3.6 V, beside the sizer's 0.77; and it starts the block with no load at tt and at ff, 85 C, where run
+rises once and stays high and VOUT stays within 1.189 to 1.220 V for the 50 us after the release.
+
 Loop, PSRR and leakage benches
 ------------------------------
 
@@ -369,37 +509,62 @@ loop    VIN 2.2 and 3.6 V, 0.1 and 5 mA, 20 and     pm (degrees), ugf (Hz) and g
 psrr    VIN 2.2 V, 1 mA, 20 pF                      psrr_10k and psrr_low (at 1 Hz), -20 log10 of VOUT over VIN, EN
                                                     following VIN
 leak    EN at VSS, VIN 3.6 V, no load               i_off (nA), the VIN current at the DC solution, which is where
-                                                    VOUT rests once it has floated (DR8), vout_rest and gate_rest; it
-                                                    fails where the gate of MN is not at VSS
+                                                    VOUT rests once it has floated (DR8), vout_rest and gate_rest.
+                                                    The operating point starts from the nets' values at the end of a
+                                                    power-up with EN low. The reading after the run fails it unless
+                                                    the block is in its EN-low state there: the gate of MN at most
+                                                    10 mV, the drop across Rs under 2 % of its least design value
+                                                    (the core off), and VOUT above 0 and under its target
+startup VIN 2.2 and 3.6 V, 0.1 and 5 mA, 20 and     the trim search as the dc bench; the target, VOUT where a power-up
+        100 pF (the rows' ``at``)                   at the corner's temperature and the bench's load settles; then two
+                                                    starts with EN rising at 1 us in 100 ns: from every node at zero
+                                                    (``uic``, VIN at its value) and from the EN-low resting state (the
+                                                    leak bench's, at the run's VIN). The load draws the bench's
+                                                    current at 1.2 V, in proportion to VOUT, and only while EN is
+                                                    high, as a tile's load waits for its rail; a current sink would
+                                                    pull VOUT under VSS before the start. The reading after the run
+                                                    prints t_settle and t_settle_restart (us, from EN at half of VIN
+                                                    until VOUT stays within 2 % of the target), vout_peak (V, the
+                                                    higher of the two starts), releases (the rises of run; a start
+                                                    that does not release exactly once wins) and vout_target
 ======= =========================================== ==================================================================
 
-The figures below are from ``signoff run signoff/prereg.toml`` and ``signoff sim`` of each bench on the schematic,
-with ngspice 45. The loop columns give the least
-phase margin of the eight combinations at each corner, where it occurs, and the sizer's margin at the same point.
+A start that does not end regulating (the windows of `Operating points`_ at its last point, run high among them),
+that ends outside the band, or whose target point does not regulate, prints a t_settle of the run's length after
+EN (40 us, twice the limit) with a comment line, so that a fault which keeps the block from starting fails
+startup_time instead of voiding the run (DR7). ``tests/test_start_reading.py`` holds the settling time, the peak
+and the releases on short records: a case just inside and just outside the band, a start that parks, two releases
+and none, a missing and a garbled vector, and one hand reading of each figure.
+
+The figures below are from ``signoff run signoff/prereg.toml`` on the schematic with ngspice 45, at commit
+"benches: Gear's method with reltol 1e-4 in every bench". The loop columns give the least phase margin of the
+eight combinations at each corner, where it occurs, the sizer's margin at the same point, the crossover there and
+the least upper gain margin of the eight; i_off and VOUT's resting level are the leak bench's at VIN 3.6 V.
 
 =========== ================================ ========== ========== ========= =========== ========= ======= ========
 Corner      Least pm, at (VIN, load, CL)     pm, bench  pm, sizer  ugf       least gain  psrr_10k  i_off   VOUT
                                              (deg)      (deg)      (kHz)     margin (dB) (dB)      (nA)    resting
 =========== ================================ ========== ========== ========= =========== ========= ======= ========
-tt          2.2 V, 0.1 mA, 100 pF            61.8       60.6       374       15.2        51.3      40.4    0.297
-ss_cold     2.2 V, 0.1 mA, 100 pF            60.6       59.0       459       15.1        53.6      0.15    0.289
-ss_hot      2.2 V, 0.1 mA, 100 pF            55.5       55.3       510       13.2        52.9      146.6   0.325
-ff_cold     2.2 V, 0.1 mA, 100 pF            67.2       65.1       271       17.5        49.6      3.13    0.266
-ff_hot      2.2 V, 0.1 mA, 100 pF            63.2       62.2       305       15.5        49.1      850.7   0.325
-sf_cold     2.2 V, 0.1 mA, 100 pF            66.0       63.8       316       17.3        50.0      0.20    0.354
-sf_hot      2.2 V, 0.1 mA, 100 pF            62.0       61.0       359       15.3        50.1      246.2   0.385
-fs_cold     2.2 V, 0.1 mA, 100 pF            62.6       60.8       377       15.6        52.3      0.58    0.225
-fs_hot      2.2 V, 0.1 mA, 100 pF            57.2       57.1       422       13.6        51.7      317.6   0.277
+tt          2.2 V, 0.1 mA, 100 pF            61.4       60.6       373       15.1        51.3      1.05    0.388
+ss_cold     2.2 V, 0.1 mA, 100 pF            60.2       59.0       459       15.0        53.6      0.151   0.309
+ss_hot      2.2 V, 0.1 mA, 100 pF            55.1       55.3       509       13.1        52.9      10.1    0.400
+ff_cold     2.2 V, 0.1 mA, 100 pF            66.9       65.1       271       17.4        49.6      0.190   0.339
+ff_hot      2.2 V, 0.1 mA, 100 pF            62.8       62.2       305       15.4        49.1      52.8    0.403
+sf_cold     2.2 V, 0.1 mA, 100 pF            65.7       63.8       316       17.2        50.0      0.161   0.378
+sf_hot      2.2 V, 0.1 mA, 100 pF            61.7       61.0       358       15.2        50.1      33.6    0.444
+fs_cold     2.2 V, 0.1 mA, 100 pF            62.3       60.8       377       15.4        52.3      0.198   0.261
+fs_hot      2.2 V, 0.1 mA, 100 pF            56.8       57.1       422       13.5        51.7      82.2    0.313
 =========== ================================ ========== ========== ========= =========== ========= ======= ========
 
-The least margin is 55.5 degrees at ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, where the sizer predicts 55.3 degrees
-(``pm`` row of ``doc/reports/compare.md`` for the grid). The fault cc_tenth (Cc a tenth as wide) fails the
-phase_margin row in the same run.
+The least margin is 55.1 degrees at ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, where the sizer predicts 55.3 degrees
+(``pm`` row of ``doc/reports/compare.md`` for the grid); M7's series switch MS7 took about 0.4 degrees there. The
+fault cc_tenth (Cc a tenth as wide) fails the phase_margin row in the same run.
 
-disabled_leakage is missed at 85 C. With EN low, VOUT rests near 0.3 V, not 0.6 to 0.7 V: the native pass device's
-subthreshold current at VGS near -0.3 V runs the core and the EA there, and M5 carries the core's M13 current from
-VIN through the native cascode. Before this bench existed, the core's detector reference (M20 and RTH) also drew
-about 1 uA from VIN with EN low; MTE now opens it and MLE holds the detector's output (``doc/prereg_core.rst``).
+disabled_leakage is met on the schematic at every corner: at most 82.2 nA (fs_hot) against 100 nA, under 1.1 nA
+at -40 and 27 C. With EN low the core and the EA are off, so VOUT rests at 0.26 to 0.44 V, where the native pass
+device's leakage from VIN meets the leakage of what remains on VOUT. Before the core was switched off, the same
+bench read 147 to 851 nA at 85 C with VOUT near 0.3 V, where MN's subthreshold current ran the core (M8 of the
+design review).
 
 Predictions beside ngspice
 --------------------------
@@ -411,8 +576,8 @@ that made it. For the block, at each of the five process corners and three tempe
 - the EA gain and three poles, from one deck a point: the whole block with its core and EA fed from an ideal
   1.2 V source (so that VOUT reaches them by no other path, DR1) sets the operating point, and a copy of each
   stage, biased at the block's node voltages, gives its pole where its AC response falls 3 dB under its
-  low-frequency value. The EA stage runs from INP to its output with M7's gate as its load (the sizer's
-  uncompensated EA pole), the buffer stage from M7's gate to the gate of MN with VOUT held (the sizer's
+  low-frequency value. The EA stage runs from INP to its output with M7's gate as its load, and MH with MHW
+  open and MED as the released block leaves them (the sizer's uncompensated EA pole), the buffer stage from M7's gate to the gate of MN with VOUT held (the sizer's
   ``buffer_held``), and the output stage from the gate of MN to VOUT with the divider, 0.1 mA and 20 pF (the
   sizer's output pole). The deck fails where a stage's free node sits more than 5 mV from the block's;
 - VOUT at the middle code, from the dc bench;
@@ -431,18 +596,24 @@ Figure           Worst ratio  At                        Within 10 %
 ================ ============ ========================= ==============
 Ib               1.021        ss, -40 C                 yes
 Vref             1.006        sf, -40 C                 yes
-EA gain          0.925        ss, -40 C                 yes
-EA pole          1.565        ss, -40 C                 no
-buffer pole      1.227        tt, 85 C                  no
+EA gain          0.926        ss, -40 C                 yes
+EA pole          1.231        ss, -40 C                 no
+buffer pole      1.226        sf, 85 C                  no
 output pole      1.082        ff, 85 C                  yes
-VOUT             1.017        ff, 85 C                  yes
-phase margin     0.966        sf, -40 C, 0.1 mA, 100 pF yes
+VOUT             1.016        ff, 85 C                  yes
+phase margin     0.968        sf, -40 C, 0.1 mA, 100 pF yes
 gain_margin_low  0.937        ss, -40 C, 0.1 mA, 100 pF yes
 ================ ============ ========================= ==============
 
 The gate is a ratio of 0.5 to 2 on every figure, and the project's aim is 10 %. The EA and buffer poles miss the
 aim high: the sizer's node capacitances leave out the drain junctions (about 1.8 fF on M2 and 6.7 fF on M4 at
-ss and -40 C) and the drain overlaps of M2 and M4, which ngspice adds to the EA's output node.
+ss and -40 C) and the drain overlaps of M2 and M4, which ngspice adds to the EA's output node. What the
+released hold leaves on the node is the larger load: the EA stage's deck at tt and 27 C, run once more with MH,
+MHW and MED left out, put the pole at 462 kHz against 256 kHz with them. The sizer puts 74 fF on the node for MH
+and MED, counting MH's gate-source capacitance in full, where it lies in series with the junctions of MH's
+sources and MHW's drain, which the tables do not hold; ngspice gives the same devices alone 54 fF at tt and
+27 C (``test_hold_capacitance_beside_ngspice``), so the sizer's figure is an upper bound. Before the sizer
+counted them, the EA pole's ratio was 2.81 at ss, -40 C, over the gate.
 
 The resistor slope
 ------------------
@@ -455,11 +626,19 @@ simulates. Vref follows the ratio R2 / Rs and moves only through D0's share, by 
 Known limits
 ------------
 
-- The benches' operating points come from a power-up transient and node sets on the block's 40 nets. A net
+- The benches' operating points come from a power-up transient and node sets on the block's 58 nets. A net
   added to the block is listed by the netlister from the rendered netlists, but the regulation files name
-  ``xdut.tap``, ``xdut.vref``, ``xdut.gate`` and ``xdut.xcore.ns``, so a renamed net must be renamed there too.
-- The leak bench still solves its EN-low state by ``op``, and at ff_hot it passes through dynamic gmin steps,
-  which complete. Its EN-low checks come with the start-up sequence.
+  ``xdut.tap``, ``xdut.vref``, ``xdut.gate``, ``xdut.run`` and ``xdut.xcore.ns``, so a renamed net must be
+  renamed there too.
+- The transients are fragile in ngspice. res_xhigh_po's voltage coefficient turns its resistance negative at tens
+  of volts, so one wrong step of the integration can settle on a state that cannot be real (VOUT of 5.9 V from
+  2.2 V, 20 V from 3.6 V), and the start-up sequence switches in nanoseconds. Each of these was seen once in 72
+  to 110 runs and went with a change of method or tolerance: the trapezoidal rule stopped one dc sample on a
+  time step too small, Gear's method at the default tolerance ended one loop power-up at 5.9 V, and a 10 ns EN
+  edge stopped one restart. Every bench now integrates by Gear's method with reltol of 1e-4 and EN rises in
+  100 ns, and the last sign-off run had no void run; a new corner, sample or size can still meet one.
+- The release's threshold comes from the folded comparison's measured trip (0.77 Ib, ``start.comparator_share``),
+  not from a model of its copies, and the sizer's peak leaves out the loop's overshoot after the release.
 - The fault m11_w_doubled (a second M11 in parallel) lowers Vref by about 13 %. The trim, sized for the process,
   resistor corners and mismatch alone, absorbs that at tt, but not at sf, where VOUT falls to 1.10 V and
   vout_low fails.

@@ -42,18 +42,26 @@ BT{{ bit }} trim{{ bit }} 0 V={{ vout }}*(floor((v(code)+0.5)/{{ 2 ** bit }})-2*
 {%- endmacro %}
 
 {% macro zero_node_sets() %}
-* every node set back to zero: with uic, ngspice starts a transient from the node sets where it has no .ic
+* every node set back to zero, applied by the next reset: with uic, ngspice starts a transient from the node sets
+* where it has no .ic
 {% for net, name in node_sets %}
 alterparam {{ name }}=0
 {% endfor %}
-reset
 {%- endmacro %}
 
-{% macro power_up(temperature=None, record=None) %}
+{# A reset re-evaluates the kit's model parameters and costs about half a second, as much as a power-up's
+   transient, so the benches reset only before an analysis that follows a change: power_up's first reset applies
+   the zeroed node sets together with whatever the bench altered before it. first leaves out that reset at the
+   start of a deck, where nothing has been altered yet; keep=False leaves the node sets at zero for a start that
+   follows; apply=False leaves the last reset to the bench, which alters more before its analysis. #}
+{% macro power_up(temperature=None, record=None, first=False, keep=True, apply=True) %}
 * the operating point by the path of power-up: every node from zero, VIN ramped in {{ "%g" % (ramp * 1e6) }} us, the
 * load applied from {{ "%g" % (load_from * 1e6) }} us; the nets' values at {{ "%g" % (power_stop * 1e6) }} us become the node sets of the analyses that follow,
 * and reset brings back the corner's temperature
+{% if not first %}
 {{ zero_node_sets() }}
+reset
+{% endif %}
 {% if temperature is not none %}
 option temp={{ temperature }}
 {% endif %}
@@ -67,11 +75,15 @@ let cw_point{{ loop.index }} = {{ vector }}[cw_last]
 echo "time {{ regulation | join(" ") }}" > regulation-{{ record }}
 echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ record }}
 {% endif %}
+{% if keep %}
 {% for net, name in node_sets %}
 let cw_net = v({{ net }})[cw_last]
 alterparam {{ name }}=$&cw_net
 {% endfor %}
+{% if apply %}
 reset
+{% endif %}
+{% endif %}
 {%- endmacro %}
 
 {% macro regulating(label) %}
@@ -92,8 +104,9 @@ set core_drop = 1e9
 
 {% macro trim_search() %}
 * production trim: the code nearest {{ vout }} V at {{ trim_temperature }} C in this corner and sample, at the dc bench's
-* load of {{ line_load }} A, searched up and down from the middle code from a power-up at that temperature
-{{ power_up(trim_temperature) }}
+* load of {{ line_load }} A, searched up and down from the middle code from a power-up at that temperature; the code
+* found is applied by the next power-up's reset
+{{ power_up(trim_temperature, first=True) }}
 option temp={{ trim_temperature }}
 set best_error = 1e9
 set best_code = {{ middle }}
@@ -109,5 +122,4 @@ if lowest < $best_error
 end
 {% endfor %}
 alterparam cw_code=$best_code
-reset
 {%- endmacro %}

@@ -49,7 +49,6 @@ set vout_raw = "$&vout_raw"
 * sweep of VIN leaves Newton's method for gmin steps
 {% for end, label in ((vins[0], "low"), (vins[-1], "high")) %}
 alterparam cw_vin={{ end }}
-reset
 {{ power_up() }}
 op
 {{ regulating("line-" ~ label) }}

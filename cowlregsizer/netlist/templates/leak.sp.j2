@@ -18,7 +18,7 @@ VT{{ bit }} trim{{ bit }} 0 {{ vout if (middle // 2 ** bit) % 2 else 0 }}
 * operating point starts from the nets' values at the end of a power-up with EN low.
 .control
 {{ begin() }}
-{{ power_up() }}
+{{ power_up(first=True) }}
 op
 * the reading after the run holds this point to the EN-low state: the gate at VSS, the core off, VOUT between
 * 0 and its target

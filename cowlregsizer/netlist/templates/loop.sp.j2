@@ -26,7 +26,6 @@ BLOAD bench_load 0 V={iload}
 * the bench's load at the corner's temperature and the code found, from a power-up there
 let load_read = v(bench_load)[0]
 alterparam cw_load=$&load_read
-reset
 {{ power_up() }}
 op
 {{ regulating("op") }}
