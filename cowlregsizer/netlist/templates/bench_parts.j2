@@ -49,8 +49,8 @@ alterparam {{ name }}=0
 {% endfor %}
 {%- endmacro %}
 
-{# A reset re-evaluates the kit's model parameters and costs about half a second, as much as a power-up's
-   transient, so the benches reset only before an analysis that follows a change: power_up's first reset applies
+{# A reset re-evaluates the kit's model parameters (about 0.12 s a reset in a run of the startup bench), so the
+   benches reset only before an analysis that follows a change: power_up's first reset applies
    the zeroed node sets together with whatever the bench altered before it. first leaves out that reset at the
    start of a deck, where nothing has been altered yet; keep=False leaves the node sets at zero for a start that
    follows; apply=False leaves the last reset to the bench, which alters more before its analysis. #}
