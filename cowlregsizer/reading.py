@@ -158,7 +158,6 @@ def bench_reading(bench, folder, floor, target=None):
     return lines
 
 
-
 def enlow_failures(columns, off_drop, target, source):
     """Each point where the block is not in its EN-low state: the gate of MN above GATE_OFF, the drop across Rs (the
     core current) at off_drop or more, or VOUT outside 0 to target."""
