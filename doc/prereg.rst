@@ -220,20 +220,23 @@ starts from the state that a power-up leaves:
 #. Every node set goes back to zero, since with ``uic`` ngspice starts a transient from the node sets where it
    has no ``.ic``. A transient with every node at zero then ramps VIN from 0 V in 10 us with EN following it (the
    start-up sequence runs on the way), applies the bench's load from 20 to 30 us, once VOUT has come up, and runs
-   to 200 us in steps of at most 1 us. The leak bench and the startup bench's EN-low state keep EN low throughout.
+   to 200 us in steps of at most 0.5 us. The leak bench and the startup bench's EN-low state keep EN low
+   throughout.
 #. The voltage of every net of the block at 200 us goes into a parameter, one for each net (58 of them, listed by
    ``cowlregsizer.netlist.inner_nets`` from the rendered netlists), and each net carries a node set on its
    parameter. ``alterparam`` and ``reset`` apply them, and ``reset`` also brings back the corner's temperature.
 #. The next ``op`` or DC sweep starts from those node sets and converges in Newton's method alone.
 
 A ``reset`` re-evaluates the kit's model parameters, so a bench resets only before an analysis that follows a
-change, and one reset applies every change made since the last. Taking out the resets that followed one another,
-and raising the power-up's largest step from 0.2 to 1 us, cut a run of the startup bench at ss_cold, VIN 3.6 V,
-0.1 mA and 100 pF from 11.5 to 8.8 s, and one of the loop bench at VIN 2.2 V from 4.7 to 3.1 s, on one core.
-``signoff sim`` of all five benches at ss_cold gave the same figures to 8 digits as the sign-off run before both
-changes, apart from one restart time 0.1 ns shorter, and took 3 min 17 s on two cores, against 4 min 25 s with
-only the resets taken out. The starts themselves keep
-their 20 ns step: at 50 ns the peak of the same start read 0.5 mV low.
+change, and one reset applies every change made since the last. The power-up's largest step is 0.5 us. On one
+core, a run of the startup bench at ss_cold, VIN 3.6 V, 0.1 mA and 100 pF took 11.5 s before, 10.9 s with the
+resets that followed one another taken out, and then 9.7 s with a step of 0.5 us and 8.8 s with 1 us; a run of
+the loop bench there at VIN 2.2 V took 4.7, 4.5, 3.4 and 3.1 s. Both printed the same figures throughout. A step
+of 1 us gave the same figures as the sign-off run at 0.2 us over all five benches at ss_cold (``signoff sim``,
+one restart time 0.1 ns apart), but in the sign-off run's copy with the fault m11_w_doubled the dc bench's
+power-up at fs_cold and VIN 2.2 V ended on a state that cannot be real, with the tap at -494 V, and the fault went
+uncaught; at 0.5 and 0.4 us the same deck regulated. The starts themselves keep their 20 ns step: at 50 ns the
+peak of the same start read 0.5 mV low.
 
 A bench runs this twice: once at 27 C and the middle code, from which the trim search sweeps the code up and
 down, and once at the corner's temperature and the code found. A DC sweep of VIN from 3.6 V at sf_cold failed

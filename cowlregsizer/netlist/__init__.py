@@ -51,7 +51,7 @@ BENCHES = ("dc", "loop", "psrr", "leak", "startup")
 
 # the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
 # up, and the transient's print step and end, in s
-POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 1e-6, "power_stop": 200e-6}
+POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.5e-6, "power_stop": 200e-6}
 # the startup bench's starts: EN's rise and its edge, and the transient's print step and end, in s; the end leaves
 # 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it. With an
 # edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns.
