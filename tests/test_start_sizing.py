@@ -1,15 +1,15 @@
 """The start-up sequence's sizes and predictions in sizing.json against hand calculations."""
 import json
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from cowlregsizer import InputError, kit
-from cowlregsizer.sizing import specification
+from cowlregsizer import InputError, compare, kit, netlist, ngspice
+from cowlregsizer.sizing import sizing_file, specification
 from cowlregsizer.sizing.operating_point import mim_capacitance
 from cowlregsizer.sizing.prereg_core import XHIGH_SHEET
+from cowlregsizer.tables import sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "prereg" / "sizing.json"
@@ -103,26 +103,16 @@ def test_the_corner_sheet_of_the_kit(data):
         kit.corner_parameter("sw_sky130_fd_pr__res_xhigh_po_rs", "res", "low"))
 
 
-HOLD_DECK = """what the released hold leaves on the EA output at tt and 27 C: MH with MHW open, and MED
-.lib {library} tt
-.temp 27
-{mh}
-{mhw}
-{med}
-VE e 0 DC {eaout} AC 1
-.control
-op
-ac lin 1 {frequency} {frequency}
-let c_hold = -imag(i(ve)) / (2 * pi * {frequency})
-print c_hold
-.endc
-.end
-"""
-
-
-def fingers(name, device, drain, gate, source):
-    return "\n".join(f"X{name}_{index} {drain} {gate} {source} 0 sky130_fd_pr__{device['type']} "
-                     f"W={device['width']} L={device['length']} nf=1" for index in range(device["count"]))
+def hold_deck(sizing, eaout, frequency):
+    """MH with MHW open, and MED, as the product's fet macro draws them, alone at tt and 27 C with the EA output
+    driven at eaout; it prints their capacitance on the EA output."""
+    cells = netlist.environment.from_string(
+        '{% from "prereg_parts.j2" import fet with context %}'
+        '{{ fet("MH", "e", "e", "hs", "0") }}\n{{ fet("MHW", "hs", "0", "0", "0", size="MS7") }}\n'
+        '{{ fet("MED", "e", "0", "0", "0", size="MGD") }}\n').render(devices=sizing.devices)
+    return ("the released hold on the EA output\n" + compare.header(sweep.library(), "tt", 27.0, [], 3.0) + "\n"
+            + cells + f"VE e 0 DC {eaout} AC 1\n.control\nop\nac lin 1 {frequency} {frequency}\n"
+            f"let c_hold = -imag(i(ve)) / (2 * pi * {frequency})\nprint c_hold\n.endc\n.end\n")
 
 
 def test_hold_capacitance_beside_ngspice(data, tmp_path):
@@ -130,17 +120,9 @@ def test_hold_capacitance_beside_ngspice(data, tmp_path):
     # the EA output at the sizer's level; the sizer counts MH's gate-source part in full, where ngspice has it in
     # series with the source junctions, so the sizer lies above (74 against 54 fF when written), and a factor of
     # 2 either way fails
-    from cowlregsizer import ngspice
-    from cowlregsizer.tables import sweep
     point = corner(data, "tt_27")["by_vin"][0]
-    devices = data["devices"]
     deck = ngspice.prepare(tmp_path) / "hold.sp"
-    deck.write_text(HOLD_DECK.format(library=sweep.library(), eaout=point["eaout"], frequency=1e5,
-                                     mh=fingers("MH", devices["MH"], "e", "e", "hs"),
-                                     mhw=fingers("MHW", devices["MS7"], "hs", "0", "0"),
-                                     med=fingers("MED", devices["MGD"], "e", "0", "0")))
-    match = re.search(r"^c_hold\s*=\s*(\S+)", ngspice.run(deck, 120), re.M)
-    assert match, "the hold deck printed no c_hold"
-    simulated = float(match.group(1))
+    deck.write_text(hold_deck(sizing_file.read_sizing(SIZING), point["eaout"], 1e5))
+    simulated = compare.parse_figures(ngspice.run(deck, 120), ("c_hold",), deck)["c_hold"]
     print(f"hold on the EA output: sizer {point['c_hold'] * 1e15:.1f} fF, ngspice {simulated * 1e15:.1f} fF")
     assert 1.0 <= point["c_hold"] / simulated <= 1.5
