@@ -319,8 +319,8 @@ def _small_signal(block, corner, vin, load, capacitance, with_slope):
     system = matrices(devices, branches, r0)
     return {"ea_gain": m1["gm"] * r_ea, "buffer_gain": m7["gm"] * r_buffer, "follower_gain": follower,
             "beta1": r1 / (r0 + r1), "poles": poles, "gm1": m1["gm"], "gm7": m7["gm"], "r_ea": r_ea,
-            "r_buffer": r_buffer, "c_ea": c_ea, "c_hold": c_hold, "c_gate": c_gate, "system": system, "dc": dc_paths(system[0]),
-            "point": point}
+            "r_buffer": r_buffer, "c_ea": c_ea, "c_hold": c_hold, "c_gate": c_gate, "system": system,
+            "dc": dc_paths(system[0]), "point": point}
 
 
 def compensated(small, cc):

@@ -52,9 +52,9 @@ alterparam {{ name }}=0
 {# A reset re-evaluates the kit's model parameters (about 0.12 s a reset in a run of the startup bench), so the
    benches reset only before an analysis that follows a change: power_up's first reset applies
    the zeroed node sets together with whatever the bench altered before it. first leaves out that reset at the
-   start of a deck, where nothing has been altered yet; keep=False leaves the node sets at zero for a start that
-   follows; apply=False leaves the last reset to the bench, which alters more before its analysis. #}
-{% macro power_up(temperature=None, record=None, first=False, keep=True, apply=True) %}
+   start of a deck, where nothing has been altered yet; apply=False leaves the last reset to the bench, which
+   alters more before its analysis. #}
+{% macro power_up(temperature=None, record=None, first=False, apply=True) %}
 * the operating point by the path of power-up: every node from zero, VIN ramped in {{ "%g" % (ramp * 1e6) }} us, the
 * load applied from {{ "%g" % (load_from * 1e6) }} us; the nets' values at {{ "%g" % (power_stop * 1e6) }} us become the node sets of the analyses that follow,
 * and reset brings back the corner's temperature
@@ -75,14 +75,12 @@ let cw_point{{ loop.index }} = {{ vector }}[cw_last]
 echo "time {{ regulation | join(" ") }}" > regulation-{{ record }}
 echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ record }}
 {% endif %}
-{% if keep %}
 {% for net, name in node_sets %}
 let cw_net = v({{ net }})[cw_last]
 alterparam {{ name }}=$&cw_net
 {% endfor %}
 {% if apply %}
 reset
-{% endif %}
 {% endif %}
 {%- endmacro %}
 

@@ -1,5 +1,5 @@
 prereg startup bench: EN rising with every node at zero and from the EN-low resting state, settling against the corner's trimmed VOUT
-{% from "bench_parts.j2" import integration, trim_sources, node_set_cards, begin, power_up, regulating, trim_search with context %}
+{% from "bench_parts.j2" import integration, trim_sources, node_set_cards, begin, zero_node_sets, power_up, regulating, trim_search with context %}
 {{ header }}
 {{ integration() }}
 * VIN and EN. In a power-up VIN ramps from zero and EN follows it (cw_from 0); in a start VIN holds its value from
@@ -34,7 +34,7 @@ BLOAD bench_load 0 V={iload}
 let load_read = v(bench_load)[0]
 set load_value = "$&load_read"
 alterparam cw_load=$load_value
-{{ power_up(record="target", keep=False) }}
+{{ power_up(record="target", apply=False) }}
 
 * the start from every node at zero: VIN at its value, EN rising at {{ "%g" % (enable_at * 1e6) }} us
 alterparam cw_load=0
@@ -43,6 +43,7 @@ alterparam cw_from=1
 alterparam cw_en_at={{ "%g" % enable_at }}
 alterparam cw_en_mid=0
 alterparam cw_en_to={{ "%g" % (enable_at + enable_edge) }}
+{{ zero_node_sets() }}
 reset
 tran {{ "%g" % start_step }} {{ "%g" % start_stop }} uic
 wrdata start-zero {{ regulation | join(" ") }} v(en)
