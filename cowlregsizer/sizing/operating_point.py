@@ -1,4 +1,7 @@
+import math
 from dataclasses import dataclass, field
+
+import numpy as np
 
 from cowlregsizer import equations, kit
 from cowlregsizer.sizing import prereg_core
@@ -130,10 +133,12 @@ def _operating_point(block, corner, vin, load, with_slope):
     vgs_m7 = current_vgs(block.table("M7"), m7_current / size_of(m7), corner.process, corner.temperature, m7.length,
                          gate)
     detector = detector_current(block, corner, vin, resistance)
-    iq = vout_domain + ib + m6_current + r3_current + detector
+    vin_detector = vin_detector_current(block, corner, vin, resistance)
+    iq = vout_domain + ib + m6_current + r3_current + detector + vin_detector
     return {"vout": vout, "code": code, "ib": ib, "vref": core["vref"], "gate": gate, "vgs_mn": vgs_mn,
             "pass_current": pass_current, "m6_current": m6_current, "r3_current": r3_current,
             "m7_current": m7_current, "vgs_m7": vgs_m7, "divider_current": divider_current, "detector": detector,
+            "vin_detector": vin_detector,
             "iq": iq, "sheet": resistance}
 
 
@@ -160,6 +165,44 @@ def detector_current(block, corner, vin, resistance):
     copies = sum(size_of(devices[name]) / unit for name in ("M18", "M23", "M23"))
     copies += size_of(devices["M23"]) / unit * size_of(devices["M25"]) / size_of(devices["M24"])
     return threshold * (1 + copies)
+
+
+def resistances(block, sheet):
+    """The VIN detector's RVH, RVA and RVB at a sheet resistance."""
+    scale = sheet / prereg_core.XHIGH_SHEET
+    return {name: block.resistors[name][1] * scale for name in ("RVH", "RVA", "RVB")}
+
+
+def divider_point(block, corner, vin, running, sheet):
+    """The VIN detector's divider at one VIN: MV0's diode voltage vn, the divider's current, vx, and the pull-up of
+    vd, MV1's current at vn with 0.5 V on its drain copied by MVM over MVQ. running shorts RVH, as MVH does once
+    the detector reads VIN over its threshold. MV0 sits at VDS = VGS, under the tables' least VDS, so its curve is
+    read there."""
+    ohms = resistances(block, sheet)
+    top = ohms["RVA"] + ohms["RVB"] + (0.0 if running else ohms["RVH"])
+    diode, copy = block.device("MV0"), block.device("MV1")
+    table = block.table("MV0")
+    key = ("native diode", corner.process, corner.temperature)
+    if key not in block.points:
+        vgs, currents = table.curve("id", corner.process, corner.temperature, diode.length, 0.0,
+                                    float(table.axes["vds"][0]))
+        block.points[key] = (vgs, np.log(np.maximum(currents * size_of(diode), 1e-30)))
+    vgs, logs = block.points[key]
+    vn, flowing = 0.0, vin / top
+    for _ in range(8):
+        vn = float(np.interp(math.log(max(flowing, 1e-30)), logs, vgs))
+        flowing = max(vin - vn, 0.0) / top
+    copied = prereg_core.current(block.table("MV1"), copy, vn, 0.5, 0.0, corner.process, corner.temperature)
+    pullup = copied * flowing / math.exp(float(np.interp(vn, vgs, logs))) \
+        * size_of(block.device("MVM")) / size_of(block.device("MVQ"))
+    return {"vn": vn, "current": flowing, "vx": vn + flowing * ohms["RVB"], "pullup": pullup}
+
+
+def vin_detector_current(block, corner, vin, sheet):
+    """What the VIN detector draws from VIN once it reads VIN over its threshold: the divider with RVH shorted, and
+    the copies of its current in MV1 and in the pull-up of vd, which MVC then sinks."""
+    point = divider_point(block, corner, vin, True, sheet)
+    return point["current"] + point["pullup"] * (1 + size_of(block.device("MVQ")) / size_of(block.device("MVM")))
 
 
 def ea_side_current(block, ib):

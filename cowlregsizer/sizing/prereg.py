@@ -1,6 +1,6 @@
 from dataclasses import replace
 
-from cowlregsizer.sizing import prereg_core, prereg_ea, start
+from cowlregsizer.sizing import detector, prereg_core, prereg_ea, start
 from cowlregsizer.sizing.divider import Divider, design_divider
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.mismatch import mismatch_sigma
@@ -52,10 +52,13 @@ def choose_buffer_ratio(block):
 
 
 def quiescent_rows(block):
+    """The quiescent current with res_xhigh_po's temperature slope, which silicon has and signoff's library leaves
+    out, at every corner of the specification and every point of the grid at each resistor corner, at both ends of
+    VIN and at every load."""
     spec = block.spec
-    return [{"corner": corner.name, "vin": vin, "load": load,
-             "iq": operating_point(block, corner, vin, load)["iq"]}
-            for corner in spec.corners for vin in spec.vins for load in spec.loads]
+    return [{"corner": corner.name if corner.res == "nom" or corner in spec.corners else f"{corner.name}_{corner.res}",
+             "vin": vin, "load": load, "iq": operating_point(block, corner, vin, load, with_slope=True)["iq"]}
+            for corner in detector.corners_of(block) for vin in spec.vins for load in spec.loads]
 
 
 def choose_m7(block):
@@ -177,10 +180,14 @@ def _size(spec, choices, tables, ea):
     spread = 3 * max(sigmas.values())
     block.divider = design_divider(spec, choices, (vrefs[0], vrefs[-1]), spread)
 
+    detector.size_detector(block)
     checks = {"headroom": choose_pass_device(block), "quiescent": choose_buffer_ratio(block),
               "window": choose_m7(block), "crossing": check_crossing(block)}
     start.size_hold(block)
     checks["margin"] = choose_cc(block)
     checks["lower_margin"] = check_lower_margin(block)
     start.size_start(block)
+    checks["detector_low"], checks["detector_high"] = detector.check_detector(block)
+    require(checks["detector_low"], "detector_low", spec.targets["detector_margin"])
+    require(checks["detector_high"], "detector_high", spec.targets["detector_headroom"])
     return block, checks

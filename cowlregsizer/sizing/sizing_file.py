@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from cowlregsizer import InputError, read_file, write_text
-from cowlregsizer.sizing import prereg_core, prereg_ea, start
+from cowlregsizer.sizing import detector, prereg_core, prereg_ea, start
 from cowlregsizer.sizing.divider import resistor_sizes
 from cowlregsizer.sizing.loop import compensated, small_signal
 from cowlregsizer.sizing.operating_point import mim_capacitance, operating_point, reference, trim_code
@@ -23,7 +23,8 @@ def predictions(block, corner, vins):
                "ib_with_slope": sloped["ib"], "vref": core["vref"], "cc": cc,
                "vout_raw": core["vref"] * block.divider.gain(block.divider.middle), "trim_code": code,
                "vout_sigma": block.mismatch.get(corner.name),
-               "vout": core["vref"] * block.divider.gain(code), "by_vin": []}
+               "vout": core["vref"] * block.divider.gain(code), "detector": detector.predict_detector(block, corner),
+               "by_vin": []}
     hertz = 1 / (2 * math.pi)
     for vin in vins:
         small = small_signal(block, corner, vin, spec.loads[0], spec.capacitances[0])
@@ -83,6 +84,7 @@ def write(block, checks, path):
                "supply": block.ea.supply,
                "devices": {name: asdict(device) for name, device in block.ea.devices.items()}},
         "start": {"replica_ratio": block.replica_ratio, **block.choices.start},
+        "detector": block.choices.detector,
         "checks": {name: worst(rows, CHECKS[name][0], CHECKS[name][1]) for name, rows in checks.items()},
         "summary": summary(block, checks),
         "corners": [predictions(block, corner, spec.vins) for corner in spec.corners],

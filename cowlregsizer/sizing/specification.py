@@ -11,9 +11,10 @@ from cowlregsizer.sizing import prereg_core
 
 DEFAULTS = Path(__file__).with_name("prereg.yaml")
 DEVICE_NAMES = ("MTRIM", "MEN", "MC", "M5", "M6", "MS", "M7", "MN", "MGD", "MS7", "MH", "MCP", "MTC", "MR", "MRT", "MDN", "MFC", "MPL",
-                "LOGICN", "LOGICP")
-# the resistors of the block outside the divider: R3, the start-up ramp and the EA output hold
-RESISTOR_NAMES = ("R3", "RSU", "RH")
+                "MV0", "MV1", "MVQ", "MVM", "MVC", "MVK", "MVE", "MVH", "LOGICN", "LOGICP")
+# the resistors of the block outside the divider: R3, the start-up ramp, the EA output hold and the VIN detector's
+# divider, whose lengths the sizer chooses
+RESISTOR_NAMES = ("R3", "RSU", "RH", "RVA", "RVB", "RVH")
 TABLES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_05v0_nvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
 SPICE_SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
@@ -25,8 +26,9 @@ XHIGH_MIN_WIDTH = 0.35
 SPEC_KEYS = ("limits", "kit", "conditions", "targets")
 CONDITION_KEYS = ("trim_temperature", "temperatures", "vin", "line_load")
 TARGET_KEYS = ("phase_margin", "gain_margin_low", "quiescent_current", "window_margin", "m6_headroom",
-               "crossing_headroom", "crossing_vout")
-CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step", "start")
+               "crossing_headroom", "crossing_vout", "detector_margin", "detector_headroom")
+CHOICE_KEYS = ("divider", "trim", "resistors", "devices", "candidates", "cc_step", "start", "detector")
+DETECTOR_KEYS = ("current", "hysteresis")
 START_KEYS = ("ramp_share", "hold_drive", "threshold_share", "release_vout", "preload_margin", "comparator_share")
 DEVICE_KEYS = ("type", "width", "length", "count")
 
@@ -79,6 +81,7 @@ class Choices:
     candidates: dict
     cc_step: float
     start: dict
+    detector: dict
 
 
 def spice_number(text, source):
@@ -235,6 +238,8 @@ def load_spec(path):
     within(values["crossing_vout"], f"{field_name}crossing_vout", "V", above=0, below=low)
     within(values["crossing_headroom"], f"{field_name}crossing_headroom", "V", above=0,
            below=values["crossing_vout"])
+    within(values["detector_margin"], f"{field_name}detector_margin", "V", least=0, below=vin_low)
+    within(values["detector_headroom"], f"{field_name}detector_headroom", "V", least=0, below=vin_low)
 
     processes = tuple(dict.fromkeys(corner.process for corner in corners))
     grid = tuple(Corner(f"{process}_{temperature:g}", process, temperature, vin,
@@ -286,6 +291,13 @@ def load_choices(path=DEFAULTS):
     for key in ("ramp_share", "threshold_share", "comparator_share"):
         within(start[key], f"{source}start.{key}", "", most=1)
 
+    detector_table = _table(data, "detector", source)
+    known_keys(detector_table, DETECTOR_KEYS, f"{source}detector.")
+    detector = {"current": within(_number(detector_table, "current", f"{source}detector"), f"{source}detector.current",
+                                  "A", above=0, most=1e-5),
+                "hysteresis": within(_number(detector_table, "hysteresis", f"{source}detector"),
+                                     f"{source}detector.hysteresis", "V", above=0, most=1.0)}
+
     candidates_table = _table(data, "candidates", source)
     known_keys(candidates_table, ("MN", "M6", "M7"), f"{source}candidates.")
     candidates = {}
@@ -307,7 +319,7 @@ def load_choices(path=DEFAULTS):
         within(_number(r3, "ohms", f"{source}resistors.R3"), f"{source}resistors.R3.ohms", "Ohm", above=0),
         sizes, devices, candidates,
         within(number(data["cc_step"], f"{source}cc_step"), f"{source}cc_step", "um", above=0, most=200),
-        start)
+        start, detector)
 
 
 def check_tables(spec, choices, tables):
@@ -351,6 +363,10 @@ CHECKS = {
     "crossing": ("headroom", True, "crossing_headroom", 1.0, "V", "M13's drain room under the native cascode"),
     "margin": ("margin", True, "phase_margin", 1.0, "deg", "phase margin"),
     "lower_margin": ("gain_margin_low", True, "gain_margin_low", 1.0, "dB", "lower gain margin"),
+    "detector_low": ("room", True, "detector_margin", 1e3, "mV",
+                     "the VIN detector's rising threshold less 3 sigma above the VIN-domain comparisons' least VIN"),
+    "detector_high": ("room", True, "detector_headroom", 1e3, "mV",
+                      "the VIN detector's rising threshold plus 3 sigma under the least VIN of the specification"),
 }
 
 

@@ -64,7 +64,7 @@ X{{ prefix }}{{ name }} {{ a }} {{ b }} {{ vss }} sky130_fd_pr__res_xhigh_po W={
 {{ fet("MTS", "cs", "held", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MCC", "tp", rail, "c1", "VSS", size="MC") }}
 {{ fet("MTP", "tp", "m5", "VIN", "VIN", size="M5") }}
-{{ fet("MTE", "tp", "EN", "VIN", "VIN", size="LOGICP") }}
+{{ fet("MTE", "tp", "ena", "VIN", "VIN", size="LOGICP") }}
 {{ fet("MNT", "ts", "tp", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MPT", "ts", "tp", "VIN", "VIN", size="LOGICP") }}
 
@@ -86,11 +86,32 @@ X{{ prefix }}{{ name }} {{ a }} {{ b }} {{ vss }} sky130_fd_pr__res_xhigh_po W={
 * MDW opens the fold's foot when not held: with MRW open, MR's current through MFC would otherwise run back through
 * MRT into MOK and MDN, about 0.75 uA from VIN at ss and 85 C after the release
 {{ fet("MDW", "dk", "held", "VSS", "VSS", size="LOGICN") }}
-* while EN is low MRE holds rep at VIN; while not held MFE holds rep_ok at VIN, the level that reads that MN cannot
+* while the block is disabled MRE holds rep at VIN; while not held MFE holds rep_ok at VIN, the level that reads that MN cannot
 * carry the least load. MRE is not on held: after the release it would feed MR and, through MRT the wrong way round
 * and MOK, MDN from VIN, about 1.9 uA at ss and 85 C
-{{ fet("MRE", "rep", "EN", "VIN", "VIN", size="LOGICP") }}
+{{ fet("MRE", "rep", "ena", "VIN", "VIN", size="LOGICP") }}
 {{ fet("MFE", "rep_ok", "held", "VIN", "VIN", size="LOGICP") }}
+{%- endmacro %}
+
+{# The VIN detector: the divided VIN against the difference of an enhancement and a native threshold, which moves
+   far less over process and temperature than either. MV0 and MVC carry the same current density (MV1, MVQ and MVM
+   copy MV0's current into vd), so MVC turns on once vx passes vn by VGS(MVC) - VGS(MV0). Below that MVK, a native
+   at zero VGS, keeps vd at VIN at every VIN, under the devices' thresholds too, so the block is held disabled from
+   zero VIN up. MVH shorts RVH once vd falls, for the hysteresis, and MVE opens every path from VIN while EN is low. #}
+{% macro detector() %}
+{{ xhigh("RVH", "VIN", "vh") }}
+{{ xhigh("RVA", "vh", "vx") }}
+{{ xhigh("RVB", "vx", "vn") }}
+{{ fet("MV0", "vn", "vn", "vs", "VSS") }}
+{{ fet("MV1", "vq", "vn", "vs", "VSS") }}
+{{ fet("MVQ", "vq", "vq", "VIN", "VIN") }}
+{{ fet("MVM", "vd", "vq", "VIN", "VIN") }}
+{{ fet("MVC", "vd", "vx", "vs", "VSS") }}
+{{ fet("MVK", "VIN", "vd", "vd", "VSS") }}
+{{ fet("MVE", "vs", "EN", "VSS", "VSS") }}
+{{ fet("MVH", "vh", "vd", "VIN", "VIN") }}
+{{ fet("MVN", "vok", "vd", "VSS", "VSS", size="LOGICN") }}
+{{ fet("MVP", "vok", "vd", "VIN", "VIN", size="LOGICP") }}
 {%- endmacro %}
 
 {% macro pass(vin="VIN", gate="gate", vout="VOUT", vss="VSS", prefix="") %}
