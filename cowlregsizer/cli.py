@@ -130,7 +130,8 @@ def read(arguments):
     from cowlregsizer.reading import bench_reading
     from cowlregsizer.sizing.sizing_file import read_sizing
     sizing = read_sizing(sizing_path(arguments))
-    for line in bench_reading(arguments.bench, arguments.folder, core_floor(sizing), sizing.data["vout"]):
+    for line in bench_reading(arguments.bench, arguments.folder, core_floor(sizing), sizing.data["vout"],
+                              min(sizing.data["vins"])):
         print(line)
 
 

@@ -23,6 +23,8 @@ ENLOW = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.xcore.ns)")
 START = REGULATION + ("v(en)",)
 # the band around the target that a start settles into, as a share of the target
 BAND = 0.02
+# the startup bench's supply starts, EN tied to VIN: VIN ramped from zero in 50 us and in 1 ms, and a dip of VIN
+SUPPLY_STARTS = ("ramp50u", "ramp1m", "dip")
 # the loop gain's vectors, after the frequency
 LOOP = ("loop_real", "loop_imag")
 # how far from 180 degrees the loop gain's phase may lie at the lowest frequency for that point to stand for DC
@@ -139,13 +141,14 @@ def read_gain_margin_low(folder):
     return gain_margin_low(columns["scale"], columns["loop_real"], columns["loop_imag"])
 
 
-def bench_reading(bench, folder, floor, target=None):
+def bench_reading(bench, folder, floor, target=None, vin_low=None):
     """What the reading prints after a run of bench: 'name = number' lines, and comment lines. floor is half the
-    least design drop across Rs, and target the specification's VOUT, which the EN-low state stays under."""
+    least design drop across Rs, target the specification's VOUT, which the EN-low state stays under, and vin_low
+    the least VIN of the specification, from which a supply start is timed."""
     if bench == "leak":
         return [f"enlow_points = {check_enlow(folder, 2 * floor, target)}"]
     if bench == "startup":
-        return startup_reading(folder, floor)
+        return startup_reading(folder, floor, vin_low)
     lines = [f"regulated_points = {check_regulation(folder, floor)}"]
     if bench == "loop":
         margin, frequency = read_gain_margin_low(folder)
@@ -232,10 +235,51 @@ def read_start(path, target, floor):
             "length": times[-1] - enable, "failures": failures}
 
 
-def startup_reading(folder, floor):
-    """What the startup bench prints, from its target point and its two starts: t_settle from zero and from the
-    EN-low state in us, where a start that never settles prints the run's length after EN (past the limit), the
-    greatest peak, and the releases, where a start that does not release exactly once wins over one that does."""
+def supply_releases(vin, run):
+    """The indices at which run rises through half of VIN, VIN read at each point, since it moves in a supply
+    start."""
+    return [index for index in range(1, len(run)) if run[index - 1] < vin[index - 1] / 2 and run[index] >= vin[index] / 2]
+
+
+def join_parts(paths):
+    """The records of a supply start's parts as one, each part's time shifted by where the one before ended."""
+    joined, offset = None, 0.0
+    for path in paths:
+        columns = read_columns(path, START)
+        if joined is None:
+            joined = {name: list(values) for name, values in columns.items()}
+        else:
+            for name, values in columns.items():
+                joined[name] += [value + offset for value in values] if name == "scale" else values
+        offset = joined["scale"][-1]
+    return joined
+
+
+def read_supply(paths, target, floor, vin_low):
+    """A supply start's figures, EN tied to VIN: the settling time from VIN rising through vin_low (zero where VOUT
+    is inside the band from then on; None where it never settles or the loop does not regulate at the end), the
+    peak, the releases with VIN at each, and what its end lacks for regulation."""
+    columns = join_parts(paths)
+    times, vin = columns["scale"], columns["v(vin)"]
+    label = Path(paths[0]).name.rsplit("-", 1)[0]
+    enable = crossing_time(times, vin, vin_low)
+    if enable is None:
+        raise InputError(f"{label}: VIN never rises through {vin_low:g} V")
+    end = {name: [values[-1]] for name, values in columns.items()}
+    failures = regulation_failures(end, floor, label)
+    settle = settling_time(times, columns["v(vout)"], target, enable)
+    releases = supply_releases(vin, columns["v(xdut.run)"])
+    return {"settle": None if failures else settle, "peak": max(columns["v(vout)"]), "releases": len(releases),
+            "release_vins": [vin[index] for index in releases], "enable": enable, "length": times[-1] - enable,
+            "failures": failures}
+
+
+def startup_reading(folder, floor, vin_low):
+    """What the startup bench prints, from its target point, its two EN starts and its supply starts: t_settle is
+    the longest of the start from zero and the supply starts, in us, where a start that never settles prints the
+    run's length after its EN edge or VIN's passing of vin_low (past the limit); t_settle_restart the start from the
+    EN-low state; the greatest peak of all; and the releases, where a start that does not release exactly once
+    wins over one that does."""
     folder = Path(folder)
     lines = []
     target_columns = read_columns(folder / "regulation-target", REGULATION)
@@ -244,25 +288,40 @@ def startup_reading(folder, floor):
     for path in sorted(folder.glob("regulation-trim-*")):
         missing += regulation_failures(read_columns(path, REGULATION), floor, path.name)
     starts = {label: read_start(folder / f"start-{label}", target, floor) for label in ("zero", "enlow")}
+    for label in SUPPLY_STARTS:
+        parts = sorted(folder.glob(f"supply-{label}-*"))
+        if not parts:
+            raise InputError(f"{folder}: no record of the supply start {label}")
+        starts[label] = read_supply(parts, target, floor, vin_low)
     if missing:
         lines.append(f"* the block does not regulate where the bench sets its target ({missing[0]}), so no start "
                      f"settles against it")
     for label, start in starts.items():
         if start["failures"]:
-            lines.append(f"* the start from {label} does not regulate at its end: {start['failures'][0]}")
+            lines.append(f"* the start {label} does not regulate at its end: {start['failures'][0]}")
         if missing or start["settle"] is None:
-            lines.append(f"* the start from {label} never settles within {100 * BAND:g} % of {target:.4g} V; "
-                         f"printed as the run's length after EN")
+            lines.append(f"* the start {label} never settles within {100 * BAND:g} % of {target:.4g} V; printed as "
+                         f"the run's length after it begins")
             start["settle"] = start["length"]
-    zero, enlow = starts["zero"], starts["enlow"]
-    releases = zero["releases"] if zero["releases"] != 1 else enlow["releases"]
+        if "release_vins" in start:
+            vins = ", ".join(f"{value:.3f}" for value in start["release_vins"]) or "none"
+            lines.append(f"* the start {label} releases at VIN {vins} V")
+    timed = ("zero",) + SUPPLY_STARTS
+    counts = [starts[label]["releases"] for label in ("zero", "enlow") + SUPPLY_STARTS]
+    releases = next((count for count in counts if count != 1), 1)
     lines += [f"vout_target = {target:.6g}",
-              f"t_settle = {1e6 * zero['settle']:.4g}",
-              f"t_settle_restart = {1e6 * enlow['settle']:.4g}",
-              f"vout_peak = {max(zero['peak'], enlow['peak']):.6g}",
-              f"vout_peak_zero = {zero['peak']:.6g}",
-              f"vout_peak_restart = {enlow['peak']:.6g}",
+              f"t_settle = {1e6 * max(starts[label]['settle'] for label in timed):.4g}",
+              f"t_settle_restart = {1e6 * starts['enlow']['settle']:.4g}",
+              f"vout_peak = {max(start['peak'] for start in starts.values()):.6g}",
+              f"vout_peak_zero = {starts['zero']['peak']:.6g}",
+              f"vout_peak_restart = {starts['enlow']['peak']:.6g}",
               f"releases = {releases}",
-              f"releases_zero = {zero['releases']}",
-              f"releases_restart = {enlow['releases']}"]
+              f"releases_zero = {starts['zero']['releases']}",
+              f"releases_restart = {starts['enlow']['releases']}"]
+    for label in SUPPLY_STARTS:
+        start = starts[label]
+        lines += [f"t_settle_{label} = {1e6 * start['settle']:.4g}", f"vout_peak_{label} = {start['peak']:.6g}",
+                  f"releases_{label} = {start['releases']}"]
+        if start["release_vins"]:
+            lines.append(f"release_vin_{label} = {start['release_vins'][0]:.4g}")
     return lines

@@ -56,6 +56,15 @@ POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0
 # 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it. With an
 # edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns.
 START = {"enable_at": 1e-6, "enable_edge": 100e-9, "start_step": 20e-9, "start_stop": 41e-6}
+# the startup bench's supply starts, EN tied to VIN: the ramps from zero, the largest step while the VIN detector
+# holds the block and while it starts, the level of ena at which the held part stops, and the dip of VIN (its
+# start, edges and hold), in s and V. The starts' step of 50 ns moved one start's settling time by 1 ns and its
+# peak by 0.3 mV against 20 ns.
+SUPPLY = {"supply_ramps": (("ramp50u", 50e-6), ("ramp1m", 1e-3)), "held_step": 1e-6, "supply_step": 50e-9,
+          "ena_level": 1.0,
+          "dip_at": 1e-6, "dip_edge": 1e-6, "dip_hold": 5e-6}
+# how far under the lowest falling threshold that the sizer predicts the dip takes VIN, V
+DIP_DEPTH = 0.2
 # the steps of the dc bench's sweep over load, so that each point starts from one close to it
 SWEEP_STEPS = {"load_steps": 49}
 
@@ -117,11 +126,12 @@ def bench_values(sizing):
     text = schematic_text(sizing) + "\n" + environment.get_template("prereg_ea.spice.j2").render(
         devices=sizing.ea.devices)
     nets = ["vout"] + inner_nets(text, "prereg", "xdut")
+    falling = min(entry["detector"]["falling"] for entry in data["corners"] + data["grid"])
     return {"bits": sizing.trim_bits, "vout": data["vout"], "trim_temperature": data["trim_temperature"],
             "middle": 2 ** (sizing.trim_bits - 1), "loads": data["loads"], "vins": data["vins"],
             "line_load": data["line_load"], "psrr_load": data["line_load"],
             "psrr_cload": data["capacitances"][0], "node_sets": node_sets(nets), "regulation": REGULATION, **POWER_UP, **START,
-            **SWEEP_STEPS}
+            **SWEEP_STEPS, **SUPPLY, "vin_low": min(data["vins"]), "dip_level": round(falling - DIP_DEPTH, 2)}
 
 
 def write_bench(name, sizing, path, header="", parameters=None):

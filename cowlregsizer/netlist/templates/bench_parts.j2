@@ -66,8 +66,8 @@ reset
 option temp={{ temperature }}
 {% endif %}
 tran {{ "%g" % power_step }} {{ "%g" % power_stop }} uic
-let cw_last = length(v(vout)) - 1
 {% if record %}
+let cw_last = length(v(vout)) - 1
 * the power-up's last point, written as a regulation file ({{ record }}) without an operating point of its own
 {% for vector in regulation %}
 let cw_point{{ loop.index }} = {{ vector }}[cw_last]
@@ -75,13 +75,19 @@ let cw_point{{ loop.index }} = {{ vector }}[cw_last]
 echo "time {{ regulation | join(" ") }}" > regulation-{{ record }}
 echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ record }}
 {% endif %}
+{{ keep_state() }}
+{% if apply %}
+reset
+{% endif %}
+{%- endmacro %}
+
+{% macro keep_state() %}
+* the nets' values at the last point become the node sets of the next analysis
+let cw_last = length(v(vout)) - 1
 {% for net, name in node_sets %}
 let cw_net = v({{ net }})[cw_last]
 alterparam {{ name }}=$&cw_net
 {% endfor %}
-{% if apply %}
-reset
-{% endif %}
 {%- endmacro %}
 
 {% macro regulating(label) %}

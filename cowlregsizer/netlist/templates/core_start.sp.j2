@@ -8,9 +8,8 @@ VDD vdd 0 PWL(0 0 2u {{ supply }})
 VIN vin 0 {{ vin }}
 VEN en 0 PWL(0 0 {{ enable_at }} 0 {{ enable_at + 0.1e-6 }} {{ vin }})
 VIBUF vdd ibuf 0
-* REL and PASS at VSS: the block's replica of MN reads that MN can carry the least load and the tap has passed
-* Vref, so run follows the core alone
-XDUT vdd vin en 0 vref vbn ibuf run 0 above 0 prereg_core
+* REL at VSS: the block's replica of MN reads that MN can carry the least load, so run follows the core alone
+XDUT vdd vin en 0 vref vbn ibuf run 0 above prereg_core
 
 .control
 save v(vref) v(run) v(xdut.nb) i(vibuf) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]{{ ' @m.xdut.xmi2.msky130_fd_pr__pfet_g5v0d10v5[id]' if injection else '' }}

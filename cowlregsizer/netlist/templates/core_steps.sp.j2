@@ -9,9 +9,8 @@ VDD vdd 0 PWL(0 {{ supply }} 20u {{ supply }} 20.05u 0.8 21u 0.8 21.05u {{ suppl
 VIN vin 0 {{ vin }}
 VEN en 0 PWL(0 0 1u 0 1.1u {{ vin }} 80u {{ vin }} 80.01u 0)
 VIBUF vdd ibuf 0
-* REL and PASS at VSS: the block's replica of MN reads that MN can carry the least load and the tap has passed
-* Vref, so run follows the core alone
-XDUT vdd vin en 0 vref vbn ibuf run 0 above 0 prereg_core
+* REL at VSS: the block's replica of MN reads that MN can carry the least load, so run follows the core alone
+XDUT vdd vin en 0 vref vbn ibuf run 0 above prereg_core
 
 .control
 save v(run) v(above) v(en) @m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -5,7 +5,7 @@
 {% set name = name | default("prereg") %}
 {% set rail = rail | default("VOUT") %}
 .subckt {{ name }} VIN VOUT VSNS EN {% for bit in range(trim_bits) %}TRIM{{ bit }} {% endfor %}VSS{{ " " ~ rail if rail != "VOUT" else "" }}
-XCORE {{ rail }} VIN ena VSS vref vbn ibuf run rep_ok above tp prereg_core
+XCORE {{ rail }} VIN ena VSS vref vbn ibuf run rep_ok above prereg_core
 XEA {{ rail }} VSS tap vref eaout vbn prereg_ea
 
 * divider, with the trim at its foot: the largest segment on top, each shorted by its own switch

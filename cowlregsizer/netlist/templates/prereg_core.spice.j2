@@ -9,7 +9,7 @@ X{{ name }}{{ "_%d" % index if device.count > 1 else "" }} {{ d }} {{ g }} {{ s 
 X{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_xhigh_po W={{ width }} L={{ length }}
 {%- endmacro %}
 
-.subckt prereg_core VDD VIN EN VSS VREF VBN IBUF RUN REL ABOVE PASS
+.subckt prereg_core VDD VIN EN VSS VREF VBN IBUF RUN REL ABOVE
 * beta multiplier
 {{ fet("M9", "np", "np", "VDD", "VDD") }}
 {{ fet("M8", "nb", "np", "VDD", "VDD") }}
@@ -53,12 +53,10 @@ X{{ name }} {{ a }} {{ b }} VSS sky130_fd_pr__res_xhigh_po W={{ width }} L={{ le
 {{ fet("MI2", "inj2", "ABOVE", "inj1", "VIN", size="MI") }}
 {{ xhigh("RINJ", "inj2", "nb", resistors.RINJ.width, resistors.RINJ.length) }}
 
-* run: set once the core is above, REL is low (the block's replica of MN carries its threshold) and PASS is low (the
-* tap has passed Vref), kept while run
+* run: set once the core is above and REL is low (the block's replica of MN carries its threshold), kept while run
 * is high by MPK whatever REL reads, cleared by a constant current after a delay, or at once by EN
 * MN4 trips near its threshold, not at half of VIN, so the delay moves little with VIN
-{{ fet("MPX", "setp", "PASS", "VIN", "VIN", size="MPU") }}
-{{ fet("MPR", "set", "REL", "setp", "VIN", size="MPU") }}
+{{ fet("MPR", "set", "REL", "VIN", "VIN", size="MPU") }}
 {{ fet("MPK", "set", "holdb", "VIN", "VIN", size="MPU") }}
 {{ fet("MPU", "hold", "below", "set", "VIN") }}
 {{ fet("M23", "lb", "pth", "VIN", "VIN") }}
