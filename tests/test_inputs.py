@@ -71,7 +71,7 @@ def one_line_refusal(result, message):
     ("temperatures = [-40, 27, 85]", "temperatures = [-40, 200, 85]",
      r"spec/prereg\.toml: conditions\.temperatures\[1\]: 200 C is out of range \(at least -40 and at most 85 C, "
      r"the range of the nfet_01v8_lvt table\)"),
-    ("quiescent_current = 27e-6", "quiescent_current = -27e-6",
+    ("quiescent_current = 28.5e-6", "quiescent_current = -27e-6",
      r"spec/prereg\.toml: targets\.quiescent_current: -2\.7e-05 A is out of range \(above 0 and at most 3e-05 A"),
 ], ids=["negative_phase_margin", "misspelt_key", "temperatures_as_text", "vin_30", "temperature_200",
         "negative_quiescent_current"])
@@ -151,10 +151,10 @@ def spec_copy(tmp_path):
     ("phase_margin = 55.0", "phase_margin = 44.9",
      r"targets\.phase_margin: 44\.9 deg is out of range \(at least 45 deg, the specification's phase_margin row"),
     ("phase_margin = 55.0", "phase_margin = 45.0", None),
-    ("quiescent_current = 27e-6", "quiescent_current = 30.1e-6",
+    ("quiescent_current = 28.5e-6", "quiescent_current = 30.1e-6",
      r"targets\.quiescent_current: 3\.01e-05 A is out of range \(above 0 and at most 3e-05 A"),
-    ("quiescent_current = 27e-6", "quiescent_current = 30e-6", None),
-    ("quiescent_current = 27e-6", "quiescent_current = 0.0", r"targets\.quiescent_current: 0 A is out of range"),
+    ("quiescent_current = 28.5e-6", "quiescent_current = 30e-6", None),
+    ("quiescent_current = 28.5e-6", "quiescent_current = 0.0", r"targets\.quiescent_current: 0 A is out of range"),
     ("window_margin = 0.100", "window_margin = 0.0", r"targets\.window_margin: 0 V is out of range"),
     ("window_margin = 0.100", "window_margin = 1.14", r"targets\.window_margin: 1\.14 V is out of range"),
     ("m6_headroom = 0.300", "m6_headroom = 2.2", r"targets\.m6_headroom: 2\.2 V is out of range \(above 0 and "

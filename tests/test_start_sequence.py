@@ -29,7 +29,7 @@ def replica_deck(sizing, corner, temperature, vin):
     name = f"@m.xmr.msky130_fd_pr__{sizing.devices['MR'].type}[id]"
     return (f"replica at {corner}, {temperature} C\n"
             + compare.header(sweep.library(), corner, temperature, [], vin) + "\n" + cells
-            + f"VVIN VIN 0 {vin}\nVVSS VSS 0 0\nVVOUT VOUT 0 1.2\nVEN EN 0 {vin}\nVENB enb 0 0\nVRUN run 0 0\n"
+            + f"VVIN VIN 0 {vin}\nVVSS VSS 0 0\nVVOUT VOUT 0 1.2\nVEN ena 0 {vin}\nVENB enb 0 0\nVRUN run 0 0\n"
             f"VABOVE above 0 0\nVTAP tap 0 0.6\nVREF vref 0 0.65\nVVBN vbn 0 0\nIIB m5 0 {IB}\nVG gate 0 1.2\n"
             ".control\nsave all " + name + "\ndc vg 1.0 1.6 0.002\n"
             f"let ok = v(rep_ok) lt {vin / 2}\nlet index = 0\nlet found = -1\n"

@@ -57,11 +57,12 @@ POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0
 # edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns.
 START = {"enable_at": 1e-6, "enable_edge": 100e-9, "start_step": 20e-9, "start_stop": 41e-6}
 # the startup bench's supply starts, EN tied to VIN: the ramps from zero, the largest step while the VIN detector
-# holds the block and while it starts, the level of ena at which the held part stops, and the dip of VIN (its
-# start, edges and hold), in s and V. The starts' step of 50 ns moved one start's settling time by 1 ns and its
-# peak by 0.3 mV against 20 ns.
-SUPPLY = {"supply_ramps": (("ramp50u", 50e-6), ("ramp1m", 1e-3)), "held_step": 1e-6, "supply_step": 50e-9,
-          "ena_level": 1.0,
+# holds the block and while it starts, the level of the detector's output at which the held part stops, and the
+# dip of VIN (its start, edges and hold), in s and V. The held part stops on vok, before ena: stopped on ena at 1 V,
+# a start at sf_hot was already under way, and its next part began on a state that voided the run. The starts'
+# step of 50 ns moved one start's settling time by 1 ns and its peak by 0.3 mV against 20 ns.
+SUPPLY = {"supply_ramps": (("ramp50u", 50e-6), ("ramp1m", 1e-3)), "held_step": 0.5e-6, "supply_step": 50e-9,
+          "vok_level": 0.3,
           "dip_at": 1e-6, "dip_edge": 1e-6, "dip_hold": 5e-6}
 # how far under the lowest falling threshold that the sizer predicts the dip takes VIN, V
 DIP_DEPTH = 0.2

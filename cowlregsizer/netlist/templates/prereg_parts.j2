@@ -96,8 +96,8 @@ X{{ prefix }}{{ name }} {{ a }} {{ b }} {{ vss }} sky130_fd_pr__res_xhigh_po W={
 {# The VIN detector: the divided VIN against the difference of an enhancement and a native threshold, which moves
    far less over process and temperature than either. MV0 and MVC carry the same current density (MV1, MVQ and MVM
    copy MV0's current into vd), so MVC turns on once vx passes vn by VGS(MVC) - VGS(MV0). Below that MVK, a native
-   at zero VGS, keeps vd at VIN at every VIN, under the devices' thresholds too, so the block is held disabled from
-   zero VIN up. MVH shorts RVH once vd falls, for the hysteresis, and MVE opens every path from VIN while EN is low. #}
+   at zero VGS, keeps vd over half of VIN at every VIN, under the devices' thresholds too, so the block is held
+   disabled from zero VIN up. MVH shorts RVH once vd falls, for the hysteresis, and MVE opens every path from VIN while EN is low. #}
 {% macro detector() %}
 {{ xhigh("RVH", "VIN", "vh") }}
 {{ xhigh("RVA", "vh", "vx") }}
@@ -110,6 +110,8 @@ X{{ prefix }}{{ name }} {{ a }} {{ b }} {{ vss }} sky130_fd_pr__res_xhigh_po W={
 {{ fet("MVK", "VIN", "vd", "vd", "VSS") }}
 {{ fet("MVE", "vs", "EN", "VSS", "VSS") }}
 {{ fet("MVH", "vh", "vd", "VIN", "VIN") }}
+* MVL holds vd at VIN while EN is low, where MVK alone left it at mid-rail and the inverter drew 25 uA at fs, -40 C
+{{ fet("MVL", "vd", "EN", "VIN", "VIN", size="LOGICP") }}
 {{ fet("MVN", "vok", "vd", "VSS", "VSS", size="LOGICN") }}
 {{ fet("MVP", "vok", "vd", "VIN", "VIN", size="LOGICP") }}
 {%- endmacro %}

@@ -91,7 +91,7 @@ wrdata start-enlow {{ regulation | join(" ") }} v(en)
 
 * the supply start {{ label }}: every node at zero, EN tied to VIN and VIN ramped from zero in {{ "%g" % (rise * 1e6) }} us. While VIN is
 * under the detector's threshold nothing moves, so that part is integrated in steps of up to {{ "%g" % (held_step * 1e6) }} us and stops
-* once ena rises; the start follows in steps of up to {{ "%g" % (supply_step * 1e9) }} ns for {{ "%g" % (start_stop * 1e6) }} us, then the rest of the ramp in the
+* once the detector's output rises; the start follows in steps of up to {{ "%g" % (supply_step * 1e9) }} ns for {{ "%g" % (start_stop * 1e6) }} us, then the rest of the ramp in the
 * coarse steps until {{ "%g" % (start_stop * 1e6) }} us after VIN passes {{ vin_low }} V. The start begins from the nets' values where the held
 * part stopped; the rest, where the block regulates, from an operating point on the nets' values where the start
 * ended, since a transient with uic from a state that is not zero leaves the devices' inner nodes at zero and stopped
@@ -104,7 +104,7 @@ alterparam cw_en_mid=0
 alterparam cw_en_top=0
 {{ zero_node_sets() }}
 reset
-stop when v(xdut.ena) > {{ ena_level }}
+stop when v(xdut.vok) > {{ vok_level }}
 tran {{ "%g" % held_step }} {{ "%g" % (rise + start_stop) }} uic
 delete all
 wrdata supply-{{ label }}-1 {{ regulation | join(" ") }} v(en)
