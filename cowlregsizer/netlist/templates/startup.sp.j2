@@ -46,7 +46,9 @@ let cw_point = v(vin)[cw_last]
 set cw_vdd = "$&cw_point"
 
 * the dip: from the target's regulating point, with EN tied to VIN, VIN falls at {{ "%g" % (dip_at * 1e6) }} us to {{ "%g" % dip_level }} V, under every
-* corner's falling threshold, and comes back, so that the block goes through its EN-low state and starts again
+* corner's falling threshold, and comes back, so that the block goes through its EN-low state and starts again. It
+* starts from an operating point on the target's node sets: with uic the devices' inner nodes start at zero, and
+* the first nanosecond carried VOUT to 1.36 V
 alterparam cw_load=0
 alterparam cw_start_load=$load_value
 alterparam cw_from=1
@@ -57,7 +59,7 @@ alterparam cw_en_dc=0
 alterparam cw_en_mid=0
 alterparam cw_en_top=0
 reset
-tran {{ "%g" % supply_step }} {{ "%g" % (dip_at + 2 * dip_edge + dip_hold + start_stop) }} uic
+tran {{ "%g" % supply_step }} {{ "%g" % (dip_at + 2 * dip_edge + dip_hold + start_stop) }}
 wrdata supply-dip-1 {{ regulation | join(" ") }} v(en)
 
 * the start from every node at zero: VIN at its value, EN rising at {{ "%g" % (enable_at * 1e6) }} us
