@@ -23,7 +23,8 @@ ENLOW = ("v(vin)", "v(vout)", "v(xdut.gate)", "v(xdut.xcore.ns)")
 START = REGULATION + ("v(en)",)
 # the band around the target that a start settles into, as a share of the target
 BAND = 0.02
-# the startup bench's supply starts, EN tied to VIN: VIN ramped from zero in 50 us and in 1 ms, and a dip of VIN
+# the startup bench's supply starts: VIN ramped from zero in 50 us and in 1 ms with EN tied to it, and a dip of VIN
+# and EN together after the start from zero
 SUPPLY_STARTS = ("ramp50u", "ramp1m", "dip")
 # the loop gain's vectors, after the frequency
 LOOP = ("loop_real", "loop_imag")
@@ -221,18 +222,32 @@ def release_count(run, level):
 def read_start(path, target, floor):
     """A start's figures from its record: the settling time in s (None where it never settles or where the loop does
     not regulate at its end), the peak of VOUT, the releases, and what its end lacks for regulation."""
-    columns = read_columns(path, START)
+    return start_figures(read_columns(path, START), target, floor, Path(path).name)
+
+
+def start_figures(columns, target, floor, source):
     times = columns["scale"]
     en, vin = columns["v(en)"], columns["v(vin)"]
     enable = crossing_time(times, en, vin[-1] / 2)
     if enable is None:
-        raise InputError(f"{path}: EN never rises through half of VIN")
+        raise InputError(f"{source}: EN never rises through half of VIN")
     end = {name: [values[-1]] for name, values in columns.items()}
-    failures = regulation_failures(end, floor, Path(path).name)
+    failures = regulation_failures(end, floor, source)
     settle = settling_time(times, columns["v(vout)"], target, enable)
     return {"settle": None if failures else settle, "peak": max(columns["v(vout)"]),
             "releases": release_count(columns["v(xdut.run)"], vin[-1] / 2), "enable": enable,
             "length": times[-1] - enable, "failures": failures}
+
+
+def split_dip(columns, source):
+    """The start from zero and the dip that follows it in the same record: the dip begins where VIN first falls
+    under 99 % of its starting value, and keeps its times."""
+    vin = columns["v(vin)"]
+    index = next((index for index in range(1, len(vin)) if vin[index] < 0.99 * vin[0]), None)
+    if index is None:
+        raise InputError(f"{source}: VIN never dips")
+    return ({name: values[:index] for name, values in columns.items()},
+            {name: values[index - 1:] for name, values in columns.items()})
 
 
 def supply_releases(vin, run):
@@ -256,12 +271,14 @@ def join_parts(paths):
 
 
 def read_supply(paths, target, floor, vin_low):
-    """A supply start's figures, EN tied to VIN: the settling time from VIN rising through vin_low (zero where VOUT
-    is inside the band from then on; None where it never settles or the loop does not regulate at the end), the
+    """A supply start's figures, EN following VIN: the settling time from VIN rising through vin_low (zero where
+    VOUT is inside the band from then on; None where it never settles or the loop does not regulate at the end), the
     peak, the releases with VIN at each, and what its end lacks for regulation."""
-    columns = join_parts(paths)
+    return supply_figures(join_parts(paths), target, floor, vin_low, Path(paths[0]).name.rsplit("-", 1)[0])
+
+
+def supply_figures(columns, target, floor, vin_low, label):
     times, vin = columns["scale"], columns["v(vin)"]
-    label = Path(paths[0]).name.rsplit("-", 1)[0]
     enable = crossing_time(times, vin, vin_low)
     if enable is None:
         raise InputError(f"{label}: VIN never rises through {vin_low:g} V")
@@ -287,8 +304,13 @@ def startup_reading(folder, floor, vin_low):
     missing = regulation_failures(target_columns, floor, "regulation-target")
     for path in sorted(folder.glob("regulation-trim-*")):
         missing += regulation_failures(read_columns(path, REGULATION), floor, path.name)
-    starts = {label: read_start(folder / f"start-{label}", target, floor) for label in ("zero", "enlow")}
+    zero, dip = split_dip(read_columns(folder / "start-zero", START), "start-zero")
+    starts = {"zero": start_figures(zero, target, floor, "start-zero"),
+              "enlow": read_start(folder / "start-enlow", target, floor)}
     for label in SUPPLY_STARTS:
+        if label == "dip":
+            starts[label] = supply_figures(dip, target, floor, vin_low, "the dip after start-zero")
+            continue
         parts = sorted(folder.glob(f"supply-{label}-*"))
         if not parts:
             raise InputError(f"{folder}: no record of the supply start {label}")

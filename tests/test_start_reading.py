@@ -66,10 +66,22 @@ def test_missing_or_garbled_records_fail(name, message):
 
 
 def startup_folder(tmp_path, zero, enlow, ramp="supply_early", dip="supply_dip"):
+    """A startup bench's folder: the start from zero with the dip after it, as the bench writes them in one record
+    (the dip's record from its fall on, shifted by 1 us past the start's end), the start from the EN-low state and
+    the ramps."""
     shutil.copy(CASES / "target", tmp_path / "regulation-target")
-    shutil.copy(CASES / zero, tmp_path / "start-zero")
+    start = reading.read_columns(CASES / zero, reading.START)
+    after = reading.read_columns(CASES / dip, reading.START)
+    names = ["scale", *reading.START]
+    rows = [[start[name][index] for name in names] for index in range(len(start["scale"]))]
+    shift = start["scale"][-1] + 1e-6
+    fall = next(index for index, value in enumerate(after["v(vin)"]) if value < 0.99 * after["v(vin)"][0])
+    rows += [[after[name][index] + (shift if name == "scale" else 0) for name in names]
+             for index in range(fall, len(after["scale"]))]
+    (tmp_path / "start-zero").write_text("time " + " ".join(reading.START) + "\n"
+                                         + "".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
     shutil.copy(CASES / enlow, tmp_path / "start-enlow")
-    for label, case in (("ramp50u", ramp), ("ramp1m", "supply_early"), ("dip", dip)):
+    for label, case in (("ramp50u", ramp), ("ramp1m", "supply_early")):
         parts = sorted(CASES.glob(f"{case}-*")) or [CASES / case]
         for index, part in enumerate(parts, 1):
             shutil.copy(part, tmp_path / f"supply-{label}-{index}")
@@ -192,6 +204,7 @@ def test_a_dip_with_no_en_edge():
 
 def test_two_releases_and_none_are_counted():
     assert supply("supply_twice")["releases"] == 2
+    assert supply("supply_dip_twice")["releases"] == 2
     never = supply("supply_never")
     assert never["releases"] == 0 and never["settle"] is None and never["failures"]
 
@@ -211,7 +224,7 @@ def test_a_supply_record_where_vin_never_reaches_its_range_fails():
 
 
 @pytest.mark.parametrize("ramp, dip, settle, releases", [("supply_late", "supply_dip", 21.5, 1),
-                                                         ("supply_early", "supply_twice", 3.295, 2),
+                                                         ("supply_early", "supply_dip_twice", 3.295, 2),
                                                          ("supply_twice", "supply_dip", 3.295, 2)])
 def test_the_supply_starts_count_in_the_binding_figures(tmp_path, ramp, dip, settle, releases):
     # t_settle is the longest of the start from zero (3.295 us) and the supply starts, releases the first count
@@ -224,6 +237,12 @@ def test_the_supply_starts_count_in_the_binding_figures(tmp_path, ramp, dip, set
 
 def test_a_missing_supply_start_fails(tmp_path):
     folder = startup_folder(tmp_path, "settles", "inside")
-    (folder / "supply-dip-1").unlink()
-    with pytest.raises(InputError, match="no record of the supply start dip"):
+    (folder / "supply-ramp1m-1").unlink()
+    with pytest.raises(InputError, match="no record of the supply start ramp1m"):
         reading.startup_reading(folder, FLOOR, VIN_LOW)
+
+
+def test_a_start_from_zero_without_its_dip_fails():
+    columns = reading.read_columns(CASES / "settles", reading.START)
+    with pytest.raises(InputError, match="never dips"):
+        reading.split_dip(columns, "settles")
