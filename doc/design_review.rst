@@ -295,3 +295,63 @@ Fourth review
        start-up sequence, M4), and m11_w_doubled fails vout_low in the sign-off run. The leak bench's reading
        checks the EN-low state instead, and the startup bench's starts from the EN-low state are judged only at
        their end.
+
+Fifth review
+------------
+
+A probe of the block's schematic tried starts that the benches did not make, with EN tied to VIN while VIN ramps
+from zero. The fix was reviewed again for failures at limits and mode changes, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 12 36 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - F3
+     - EN tied to VIN on a ramp from zero: at ss, -40 C (50 us, 5 mA, 100 pF) the release came at VIN 1.54 V with
+       VOUT at 0.87 V and peaked at 1.326 V; at ff, 85 C (100 us, 0.1 mA, 20 pF) the replica read high until VIN
+       1.73 V and VOUT peaked at 1.328 V; at sf, 85 C (1 ms, 5 mA) run rose twice.
+     - Blocks startup_peak and the single release
+     - The VIN detector holds the block in its EN-low state under its threshold (ena, the NAND of EN and vok).
+       The second part, a release that also waits for the tap to pass Vref, is not built: gated on the tap's
+       comparison the release came with VOUT up to 0.19 V over its target at ss, -40 C, and three attempts did
+       not bring the peak under 1.32 V (``doc/prereg.rst``, "VIN detector").
+     - The startup bench's ramps of 50 us and 1 ms and its dip at every corner and combination, one release in
+       each; ``tests/test_supply_cases.py`` runs the three cases, each with one release and a peak under 1.32 V
+       (1.194, 1.228 and 1.193 V).
+   * - F4
+     - A supply start timed from EN at half of VIN reads hundreds of microseconds on a slow ramp, and a dip gives
+       no EN edge to time.
+     - Blocks startup_time and the fault startup_removed
+     - A supply start is timed from VIN rising through 2.2 V, and one settled by then reads zero.
+     - ``tests/test_start_reading.py``: a start settled before 2.2 V reads zero, one settling 21.5 us after it
+       prints 21.5 us, a dip with EN following VIN is timed from VIN's return, two releases print 2.
+   * - F5
+     - A detector that must prove the headroom to regulate needs a window of 1.87 to 2.15 V, which no threshold of
+       a 5 V device holds.
+     - Blocks startup_peak at the hot corners or every 2.2 V row at ss, -40 C
+     - The detector compares the divided VIN with the difference of an enhancement and a native threshold (0.627
+       to 0.693 V over the corners), and guards the VIN-domain comparisons only.
+     - The sizer's checks: the rising threshold less 3 sigma lies 28.9 mV or more above the comparisons' least
+       VIN, and plus 3 sigma 61.8 mV or more under 2.2 V, at every corner and resistor corner;
+       ``tests/test_detector.py`` on the product's macro.
+   * - F6
+     - With the extracted block the sign-off outgrows the 60 minutes of CI; a 1 ms ramp at 20 ns steps costs
+       about 65 s a run.
+     - Fails the specification's 60-minute CI
+     - The supply ramps integrate the held part in steps of up to 0.5 us and stop it on the detector's output;
+       the start runs at 50 ns steps. The benches' cost as a whole is the next repair's.
+     - ``.ci/run`` timed on two cores (the closing note of the change).
+   * - F7
+     - The quiescent current at ff, 85 C, low resistance, VIN 3.6 V reached 29.64 uA with res_xhigh_po's slope
+       applied, leaving no room for the detector.
+     - Misses quiescent_current at a crossing
+     - The sizer checks the row at every process, temperature, VIN and resistor corner with the slope applied and
+       holds it at 28.5 uA; it now chooses M6 at four times M5 (from five) and M7 at six instances.
+     - The sizer's check (28.00 uA at ff, 85 C, low resistance, VIN 3.6 V, with the slope); the crossings on the
+       schematic without the slope (26.47 uA worst). The crossings with the slope are not run: a corner's
+       parameter of the sheet resistance left signoff's library unchanged.

@@ -35,12 +35,12 @@ tables of ``doc/reports/tables.md``. Devices repeated in count are separate inst
 Device  Type                 Size                         Function
 ======= ==================== ============================ =====================================================
 MN      nfet_03v3_nvt        3 x W50/L0.6                 pass device, a follower from VIN to VOUT
-M7      nfet_g5v0d10v5       8 x W5/L0.5                  buffer, common source, gate on the EA output
+M7      nfet_g5v0d10v5       6 x W5/L0.5                  buffer, common source, gate on the EA output
 M5      pfet_g5v0d10v5       W5/L2                        diode, carries Ib from the core's M13
-M6      pfet_g5v0d10v5       5 x W5/L2                    pull-up of the gate of MN, five times M5
+M6      pfet_g5v0d10v5       4 x W5/L2                    pull-up of the gate of MN, four times M5
 MC      nfet_05v0_nvt        W10/L2                       native cascode of the domain crossing, gate on VOUT
 R3      res_xhigh_po         W0.35/L135.6, 1.0 MOhm       pull-up of the gate of MN
-Cc      cap_mim_m3_1         44 x 44 um, 3.90 pF          from the EA output (top plate) to the gate of MN
+Cc      cap_mim_m3_1         45.5 x 45.5 um, 4.17 pF      from the EA output (top plate) to the gate of MN
 R0      res_xhigh_po         W1/L113.8, 241.2 kOhm        VSNS to the tap at M1
 R1      res_xhigh_po         W1/L116.7, 247.2 kOhm        the tap to the trim segments
 RT0..4  res_xhigh_po         7.44 kOhm times 1 to 16      binary trim segments, RT4 on top
@@ -50,9 +50,9 @@ MS3,MS6 pfet_g5v0d10v5       W5/L0.5                      open R3 and M6 until t
 MS7     nfet_g5v0d10v5       4 x W10/L0.5                 M7's series switch in its source, closed at the release
 MGD     nfet_g5v0d10v5       W5/L0.5                      holds the gate of MN at VSS when EN is low
 MED     nfet_g5v0d10v5       W5/L0.5                      holds the EA output at VSS when EN is low
-MH      nfet_g5v0d10v5       22 x W5/L0.5                 replica of M7: holds the EA output at M7's VGS while held
-RH      res_xhigh_po         W0.35/L19.1, 140.8 kOhm      feeds MH from VIN while held (MHS, MHW switch it)
-RSU     res_xhigh_po         W0.35/L93.7, 691.0 kOhm      the ramp of the gate of MN from VIN while held
+MH      nfet_g5v0d10v5       19 x W5/L0.5                 replica of M7: holds the EA output at M7's VGS while held
+RH      res_xhigh_po         W0.35/L19.1, 140.3 kOhm      feeds MH from VIN while held (MHS, MHW switch it)
+RSU     res_xhigh_po         W0.35/L87.9, 648.2 kOhm      the ramp of the gate of MN from VIN while held
 MSU1..3 pfet_g5v0d10v5       W5/L0.5                      switch the ramp: on while held, off once the core is
                                                           above and the tap has passed Vref
 M1C,M2C nfet_01v8_lvt        W4/L1                        the tap against Vref, on a copy of the EA's tail (MTC)
@@ -61,9 +61,19 @@ MPL     nfet_g5v0d10v5       W2.32/L1                     draws the least load f
 MR      nfet_03v3_nvt        W2.273/L0.6                  replica of MN, 1 : 66, gate on the gate of MN, source on
                                                           VOUT
 MRT     pfet_g5v0d10v5       2 x W5/L2                    feeds MR with 2 Ib; MFC folds the rest against MDK's Ib
+RVH,RVA res_xhigh_po         W0.35/L298.9, 2.20 MOhm;     the VIN detector's divider from VIN to vx; MVH shorts
+                             W0.35/L2374.7, 17.5 MOhm     RVH once the detector reads VIN over its threshold
+RVB     res_xhigh_po         W0.35/L1692.6, 12.5 MOhm     vx to vn, the top of MV0
+MV0,MV1 nfet_05v0_nvt        W2/L8                        MV0 a native diode under the divider, MV1 its copy
+MVQ,MVM pfet_g5v0d10v5       W16/L4                       mirror MV1's current into vd, the pull-up of MVC
+MVC     nfet_g5v0d10v5       W1/L4                        pulls vd down once vx passes vn by VGS(MVC) - VGS(MV0)
+MVK     nfet_05v0_nvt        W1/L8                        native at zero VGS: keeps vd up under every threshold
+MVE     nfet_g5v0d10v5       W2/L0.5                      opens the detector's paths from VIN while EN is low
+MVH     pfet_g5v0d10v5       W1/L0.5                      shorts RVH once vd falls (hysteresis)
+MVL     pfet_g5v0d10v5       W2/L0.5                      holds vd at VIN while EN is low
 ======= ==================== ============================ =====================================================
 
-The sequence's logic gates (held, hb, runb, ts) are pairs of LOGICN (nfet_g5v0d10v5 W1/L0.5) and LOGICP
+The sequence's logic gates (held, hb, runb, ts, vok and the NAND of EN and vok that makes enb) are pairs of LOGICN (nfet_g5v0d10v5 W1/L0.5) and LOGICP
 (pfet_g5v0d10v5 W2/L0.5). ``doc/prereg_core.rst`` gives the core's devices, the injection and run.
 
 Sizing
@@ -364,14 +374,19 @@ sizer's 23.6 mV, and the stretch row vout_spread, which reads the mean plus 3 si
 Start-up and enable
 -------------------
 
-The block keeps the four rules of "Start-up and enable" in the architecture. EN low switches the core and the EA
-off; when EN rises, the sequence holds the buffer while a ramp brings up the gate of MN, and releases the loop (the
-core's signal run) once the core runs and a replica of MN reads that MN can carry the least load. The core's
-detector, injection and run, with its hysteresis and delay, are described in ``doc/prereg_core.rst``.
+The block keeps the four rules of "Start-up and enable" in the architecture and the first part of the fifth. EN
+low switches the core and the EA off; when EN rises, the sequence holds the buffer while a ramp brings up the gate
+of MN, and releases the loop (the core's signal run) once the core runs and a replica of MN reads that MN can carry
+the least load. Every part takes its enable from ena, which is EN only once VIN has passed the VIN detector's
+rising threshold, so that while VIN is under it the whole block sits in its EN-low column whatever EN says. The
+core's detector, injection and run, with its hysteresis and delay, are described in ``doc/prereg_core.rst``.
 
 ====================== =========================== ============================== ================================
 Part                   EN low                      Held (EN high, run low)        Released (run high)
 ====================== =========================== ============================== ================================
+ena (EN and the VIN    low (with VIN under the     high                           high
+detector)              detector's threshold, also
+                       with EN high)
 core                   off: MOFF holds nb at VSS,  runs once the injection into   runs
                        the PMOS side rests at VOUT M11 has started it
 injection (MI1, MI2,   off                         on while the core current is   off (under 5 pA)
@@ -398,6 +413,97 @@ run                    low at once (MCLR and the   set once the core is above an
                                                                                   stayed under its clear threshold
                                                                                   for the delay, or at once with EN
 ====================== =========================== ============================== ================================
+
+VIN detector
+~~~~~~~~~~~~
+
+The detector compares a divided VIN with the difference of an enhancement and a native threshold, which moves far
+less over process and temperature than either: VGS(nfet_g5v0d10v5) less VGS(nfet_05v0_nvt) at 50 nA/um and L 4 um
+lies between 0.627 and 0.693 V over the five process corners from -40 to 85 C, where the enhancement device alone
+spans 0.68 to 0.95 V. RVH, RVA and RVB divide VIN into the native diode MV0; MV1, MVQ and MVM copy MV0's current
+into vd, so that MVC, at MV0's current density, pulls vd down once vx passes vn by that difference. The rising
+threshold is then vn plus the difference over RVB's share of the divider. vd high reads VIN under the threshold.
+Under the devices' thresholds nothing conducts but MVK, a native at zero VGS, which keeps vd over half of VIN, so
+that the block is held disabled from zero VIN up. MVH shorts RVH once vd falls, which sets the falling threshold
+a hysteresis lower. MVE opens every path from VIN and MVL holds vd at VIN while EN is low, so the detector draws
+nothing then. The NAND of EN and vok (the inverse of vd) makes enb, and ena is its inverse.
+
+The sizer (``cowlregsizer/sizing/detector.py``) sets the divider's running current at 3.6 V by
+``detector.current`` (0.12 uA), chooses RVB's share so that the highest rising threshold plus 3 sigma of mismatch
+at any corner of the specification or of the grid at each resistor corner lies ``detector_headroom`` (60 mV) under
+VIN 2.2 V, and RVH for a hysteresis of ``detector.hysteresis`` (0.12 V) at tt and 27 C. The thresholds are solved
+from the tables, MV0 read at the tables' least VDS of 0.1 V. It then checks the rising threshold less 3 sigma
+against the least VIN at which the VIN-domain comparisons read correctly, by ``detector_margin`` (20 mV): the
+replica's fold needs VOUT plus M5's VSG less MFC's plus MR's vdsat, and the tap's comparison and the core's copies
+of Ib a 5 V PMOS diode's VSG and 0.2 V. The mismatch sigma takes the kit's threshold coefficients of the five
+devices of the comparison and the divider's ratio. The detector draws its divider's current and two copies of it
+once VIN is over the threshold (0.30 to 0.46 uA at 3.6 V over the corners of the specification), which the
+quiescent budget carries.
+
+``tests/test_detector.py`` holds the product's macro at VIN 80 mV either side of each predicted threshold at
+sf_hot and ss_cold, and at 0.5 and 1.0 V, and reads the rising threshold on a 2 ms ramp at the nine corners of the
+specification. ngspice's thresholds lay from 18 mV under to 38 mV over the sizer's. The sizer's figures below, and
+the bench's releases on the supply ramps of the startup bench (VIN at each release, both ramps and both loads and
+capacitances), are from the run named in `Supply starts`_.
+
+=========== ======= ======= ======= =========== ========== ===================
+Corner      Rising  Falling 3 sigma Comparisons Regulation Releases on the
+            V       V       mV      V           at 5 mA, V ramps, VIN in V
+=========== ======= ======= ======= =========== ========== ===================
+tt          1.891   1.771   41      1.592       1.932      1.911 to 2.073
+ss_cold     2.060   1.934   42      1.530       1.946      2.096 to 2.256
+ss_hot      1.828   1.710   41      1.646       2.029      1.868 to 2.005
+ff_cold     1.980   1.857   42      1.554       1.859      1.983 to 2.203
+ff_hot      1.735   1.620   41      1.663       1.925      1.755 to 1.929
+sf_cold     1.953   1.831   42      1.524       1.837      1.945 to 2.129
+sf_hot      1.713   1.598   41      1.634       1.905      1.738 to 1.892
+fs_cold     2.085   1.959   42      1.561       1.970      2.132 to 2.335
+fs_hot      1.847   1.729   41      1.678       2.053      1.893 to 2.049
+=========== ======= ======= ======= =========== ========== ===================
+
+The least room of the rising threshold less 3 sigma over the comparisons' bound is 28.9 mV (sf, 85 C, high
+resistance), and of the rising threshold plus 3 sigma under 2.2 V 61.8 mV (fs, -40 C, low resistance). At the hot
+corners the loop needs more VIN at 5 mA than the detector's threshold, so a supply start at 5 mA there is released
+in dropout and comes into regulation as VIN rises.
+
+The release's third condition of the fifth rule, that the tap has passed Vref, is not built. Gated on the tap's
+comparison (tp), the release came late at every corner tried: at ss, -40 C, VIN 3.6 V, 0.1 mA and 100 pF, Vref
+stood at up to 0.88 V while the core started and the ramp carried VOUT past its target before the tap reached it,
+and tp fell a few tenths of a microsecond after the crossing, so that VOUT peaked at 1.41 V (untrimmed, final
+1.225 V). Three attempts did not bring it under the specification's startup_peak: the comparison at four times its
+current (the tail left saturation and tp never fell), the tap side three and eight times the Vref side (1.387 V),
+and the ramp twice as slow with the tap side three times wider (1.346 V). The release keeps its two conditions.
+
+Supply starts
+~~~~~~~~~~~~~
+
+The startup bench also starts the block with EN tied to VIN while VIN ramps from zero in 50 us and in 1 ms, and
+dips VIN and EN together from their value to 1.4 V (0.2 V under the lowest falling threshold the sizer predicts)
+for 5 us, 1 us after the start from zero, with edges of 1 us. A supply start is timed from VIN rising through
+2.2 V, and one that has settled by then reads zero; t_settle and vout_peak are the worst of the start from zero
+and the three supply starts, and releases the first count that is not one. The ramps integrate the held part in
+steps of up to 0.5 us, stopped once the detector's output passes 0.3 V, and the start from there at 50 ns steps;
+the dip runs on in the start's own analysis. The figures below are from ``signoff run signoff/prereg.toml`` at
+commit 7e4c5c0, on the schematic: the highest peak and the longest settling time of the three supply starts over
+the eight combinations of VIN, load and capacitance, with where each occurs. Every start released exactly once.
+
+=========== ======= ====================== ======= ======================
+Corner      Peak, V At (VIN, load, CL)     Settle  At (VIN, load, CL)
+                                           us
+=========== ======= ====================== ======= ======================
+tt          1.2206  3.6 V, 0.1 mA, 100 pF  3.567   2.2 V, 5 mA, 20 pF
+ss_cold     1.2625  3.6 V, 0.1 mA, 100 pF  3.177   2.2 V, 5 mA, 100 pF
+ss_hot      1.2401  3.6 V, 0.1 mA, 100 pF  2.416   2.2 V, 5 mA, 20 pF
+ff_cold     1.2218  3.6 V, 0.1 mA, 100 pF  5.217   2.2 V, 5 mA, 20 pF
+ff_hot      1.2098  3.6 V, 0.1 mA, 100 pF  4.341   2.2 V, 5 mA, 20 pF
+sf_cold     1.2500  3.6 V, 0.1 mA, 100 pF  3.698   2.2 V, 5 mA, 20 pF
+sf_hot      1.2181  3.6 V, 0.1 mA, 100 pF  3.296   2.2 V, 5 mA, 20 pF
+fs_cold     1.2507  3.6 V, 0.1 mA, 100 pF  4.775   2.2 V, 5 mA, 20 pF
+fs_hot      1.2233  3.6 V, 0.1 mA, 100 pF  3.494   2.2 V, 5 mA, 20 pF
+=========== ======= ====================== ======= ======================
+
+Over every start of the run, startup_time is at most 5.217 us (ff_cold, 2.2 V, 5 mA, 20 pF) and startup_peak
+1.2764 V (ss_cold, 3.6 V, 0.1 mA, 100 pF, the start from zero).
 
 Three details decided the circuit:
 
