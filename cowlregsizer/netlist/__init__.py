@@ -50,18 +50,21 @@ PSRR_SWEEP = {"points": 20, "start": 1, "stop": 100e6}
 BENCHES = ("dc", "loop", "psrr", "leak", "startup")
 
 # the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
-# up, and the transient's print step and end, in s
-POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.5e-6, "power_stop": 200e-6}
+# up, and the transient's print step and end, in s. The power-up ends 30 us after the load has come up: a faulted
+# block that oscillates spent most of its run in a power-up of 200 us, and a clean one had settled long before.
+POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.5e-6, "power_stop": 60e-6}
 # the startup bench's starts: EN's rise and its edge, and the transient's print step and end, in s; the end leaves
 # 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it. With an
-# edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns.
-START = {"enable_at": 1e-6, "enable_edge": 100e-9, "start_step": 20e-9, "start_stop": 41e-6}
+# edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns. At tt, VIN
+# 3.6 V, 0.1 mA and 100 pF, steps of 50 ns in place of 20 ns and power-ups of 60 us in place of 200 us moved the
+# settling times by 5 and 2.5 ns and the peak by 0.2 mV.
+START = {"enable_at": 1e-6, "enable_edge": 100e-9, "start_step": 50e-9, "start_stop": 41e-6}
 # the startup bench's supply starts, EN tied to VIN: the ramps from zero, the largest step while the VIN detector
 # holds the block and while it starts, the level of the detector's output at which the held part stops, and the
 # dip of VIN (its start, edges and hold), in s and V. The held part stops on vok, before ena: stopped on ena at 1 V,
-# a start at sf_hot was already under way, and its next part began on a state that voided the run. The starts'
-# step of 50 ns moved one start's settling time by 1 ns and its peak by 0.3 mV against 20 ns.
-SUPPLY = {"supply_ramps": (("ramp50u", 50e-6), ("ramp1m", 1e-3)), "held_step": 0.5e-6, "supply_step": 50e-9,
+# a start at sf_hot was already under way, and its next part began on a state that voided the run. The start on
+# the 1 ms ramp runs at 200 ns steps, which moved its peak by 0.5 mV against 50 ns at tt, VIN 3.6 V.
+SUPPLY = {"supply_ramps": (("ramp50u", 50e-6, 50e-9), ("ramp1m", 1e-3, 200e-9)), "held_step": 1e-6,
           "vok_level": 0.3,
           "dip_at": 1e-6, "dip_edge": 1e-6, "dip_hold": 5e-6}
 # how far under the lowest falling threshold that the sizer predicts the dip takes VIN, V

@@ -76,12 +76,12 @@ alterparam cw_en_to={{ "%g" % (enable_at + enable_edge) }}
 reset
 tran {{ "%g" % start_step }} {{ "%g" % start_stop }}
 wrdata start-enlow {{ regulation | join(" ") }} v(en)
-{% for label, rise in supply_ramps %}
+{% for label, rise, step in supply_ramps %}
 
 * the supply start {{ label }}: every node at zero, EN tied to VIN and VIN ramped from zero in {{ "%g" % (rise * 1e6) }} us. While VIN is
 * under the detector's threshold nothing moves, so that part is integrated in steps of up to {{ "%g" % (held_step * 1e6) }} us and stops
 * once the detector's output rises; the start follows, from the nets' values where the held part stopped, in steps
-* of up to {{ "%g" % (supply_step * 1e9) }} ns until {{ "%g" % (start_stop * 1e6) }} us after VIN passes {{ vin_low }} V, and for {{ "%g" % (start_stop * 1e6) }} us at least.
+* of up to {{ "%g" % (step * 1e9) }} ns until {{ "%g" % (start_stop * 1e6) }} us after VIN passes {{ vin_low }} V, and for {{ "%g" % (start_stop * 1e6) }} us at least.
 alterparam cw_from=0
 alterparam cw_rise={{ "%g" % rise }}
 alterparam cw_en_vin=1
@@ -104,7 +104,7 @@ set cw_length = "$&cw_length"
 alterparam cw_from=$&cw_share
 alterparam cw_rise=$&cw_left
 reset
-tran {{ "%g" % supply_step }} $cw_length uic
+tran {{ "%g" % step }} $cw_length uic
 wrdata supply-{{ label }}-2 {{ regulation | join(" ") }} v(en)
 {% endfor %}
 let core_drop = 1000 * $core_drop
