@@ -4,7 +4,9 @@ prereg stages at {{ corner }}, {{ temperature }} C: the block with its core and 
 .include {{ ea_netlist }}
 .include {{ block_netlist }}
 .temp {{ temperature }}
-.options itl1=400
+.options itl1=400 reltol=1e-4
+* reltol at 1e-4: at the default 1e-3 the block's operating point stops up to 9 mV off on the gate of MN (ff, 85 C,
+* where the gate's nodeset is 0.3 V away), further than the stages are held to
 
 * the whole block, its core and EA fed from an ideal {{ rail }} V source, so that VOUT reaches them by no other path
 VIN vin 0 {{ vin }}
