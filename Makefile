@@ -68,8 +68,11 @@ compare: $(TABLES) $(NETLISTS) | $(VENV)/.installed  ## predictions beside ngspi
 crossings: $(NETLISTS)  ## the dc bench at the PVT crossings beyond the locked corners, on the schematic
 	signoff sim signoff/prereg.crossings.toml dc --schematic --samples 0
 
-test: all  ## pytest, on the build just made
-	$(PYTHON) -m pytest -q
+# pytest runs a worker a core that this process may use (nproc reads the affinity that taskset sets)
+CORES ?= $(shell nproc)
+
+test: all  ## pytest, on the build just made, a worker a core
+	$(PYTHON) -m pytest -q -n $(CORES)
 
 clean:  ## remove the build folder
 	rm -rf $(BUILD)

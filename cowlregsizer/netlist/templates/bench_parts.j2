@@ -67,18 +67,38 @@ option temp={{ temperature }}
 {% endif %}
 tran {{ "%g" % power_step }} {{ "%g" % power_stop }} uic
 {% if record %}
-let cw_last = length(v(vout)) - 1
-* the power-up's last point, written as a regulation file ({{ record }}) without an operating point of its own
-{% for vector in regulation %}
-let cw_point{{ loop.index }} = {{ vector }}[cw_last]
-{% endfor %}
-echo "time {{ regulation | join(" ") }}" > regulation-{{ record }}
-echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ record }}
+{{ record(record) }}
 {% endif %}
 {{ keep_state() }}
 {% if apply %}
 reset
 {% endif %}
+{%- endmacro %}
+
+{% macro record(label) %}
+let cw_last = length(v(vout)) - 1
+* the power-up's last point, written as a regulation file ({{ label }}) without an operating point of its own
+{% for vector in regulation %}
+let cw_point{{ loop.index }} = {{ vector }}[cw_last]
+{% endfor %}
+echo "time {{ regulation | join(" ") }}" > regulation-{{ label }}
+echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ label }}
+{%- endmacro %}
+
+{% macro stash_state(label) %}
+* the nets' values at the last point, kept as variables ({{ label }}) until apply_state makes them node sets
+let cw_last = length(v(vout)) - 1
+{% for net, name in node_sets %}
+let cw_net = v({{ net }})[cw_last]
+set cw_{{ label }}_{{ loop.index }} = "$&cw_net"
+{% endfor %}
+{%- endmacro %}
+
+{% macro apply_state(label) %}
+* the nets' values kept as {{ label }} become the node sets, applied by the next reset
+{% for net, name in node_sets %}
+alterparam {{ name }}=$cw_{{ label }}_{{ loop.index }}
+{% endfor %}
 {%- endmacro %}
 
 {% macro keep_state() %}

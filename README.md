@@ -7,7 +7,7 @@ cowlregsizer sizes circuits on SKY130 from their design equations and gm/ID tabl
     make
     make test
 
-`make` creates a virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then writes the gm/ID tables and every netlist, testbench and layout under `build/`. `make help` lists the targets and `make clean` removes `build/`. `make test` runs the pytest suite on what `make` built, and makes it first where it is out of date. `.ci/run` does both on a clean clone, runs the sign-off and prints the pending list.
+`make` creates a virtual environment in `.venv` with the pinned packages of `pyproject.toml`, then writes the gm/ID tables and every netlist, testbench and layout under `build/`. `make help` lists the targets and `make clean` removes `build/`. `make test` runs the pytest suite on what `make` built, a worker a core (pytest-xdist), and makes it first where it is out of date. `.ci/run` does both on a clean clone, runs the sign-off and prints the pending list.
 
 The tables take most of the time and the disk. The committed build report `doc/reports/tables.md`, written by `cowlregsizer tables --report doc/reports/tables.md` on two cores with two workers, gives 190 s for the whole run. The six tables take 1.3 GB (`du -sh build/tables`), because they are stored uncompressed.
 
