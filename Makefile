@@ -22,7 +22,7 @@ NETLISTS := $(BUILD)/netlist/prereg_ea.spice $(BUILD)/netlist/prereg_core.spice 
 	$(foreach bench,ea dc loop psrr leak startup,$(BUILD)/benches/$(bench).sp)
 GDS := $(BUILD)/gds/prereg_ea.gds
 
-.PHONY: all tables accuracy size netlist layout signoff compare crossings test clean help
+.PHONY: all tables accuracy size netlist layout signoff compare crossings slope test clean help
 
 all: tables size netlist layout  ## everything that exists so far
 
@@ -67,6 +67,9 @@ compare: $(TABLES) $(NETLISTS) | $(VENV)/.installed  ## predictions beside ngspi
 
 crossings: $(NETLISTS)  ## the dc bench at the PVT crossings beyond the locked corners, on the schematic
 	signoff sim signoff/prereg.crossings.toml dc --schematic --samples 0
+
+slope: $(NETLISTS) | $(VENV)/.installed  ## the dc rows at the locked corners and the crossings with res_xhigh_po's slope
+	$(PYTHON) -m cowlregsizer --build $(BUILD) slope
 
 # pytest runs a worker a core that this process may use (nproc reads the affinity that taskset sets)
 CORES ?= $(shell nproc)

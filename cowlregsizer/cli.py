@@ -125,6 +125,26 @@ def compare(arguments):
         raise SystemExit(1)
 
 
+def slope(arguments):
+    from cowlregsizer import ngspice, slope as sloped
+    from cowlregsizer.sizing.sizing_file import read_sizing
+    sizing = read_sizing(sizing_path(arguments))
+    corner_list = sloped.corners(arguments.limits, arguments.crossings)
+    bars = sloped.limits(arguments.limits)
+    rows = sloped.run(sizing, arguments.build, corner_list, arguments.workers or ngspice.workers())
+    verdicts = sloped.judged(rows, bars)
+    command = "cowlregsizer slope" + (f" --report {arguments.report}" if arguments.report else "")
+    text = sloped.markdown(command, rows, verdicts, len(corner_list))
+    print(text)
+    write_report(text, Path(arguments.build) / "reports" / "slope.md", arguments.report)
+    missed = [verdict for verdict in verdicts if not verdict["met"]]
+    for verdict in missed:
+        print(f"slope: FAIL {verdict['row']}: {verdict['value']:.5g} at {verdict['corner']}, VIN {verdict['vin']:g} V, "
+              f"against {verdict['bar']:g}", file=sys.stderr)
+    if missed:
+        raise SystemExit(1)
+
+
 def read(arguments):
     from cowlregsizer.netlist import core_floor
     from cowlregsizer.reading import bench_reading
@@ -168,6 +188,14 @@ def main(argv=None):
     judge.add_argument("--workers", type=worker_count, default=0,
                        help="decks run at once (default: cores, at most 5)")
     judge.set_defaults(run=compare)
+    sloped = commands.add_parser("slope", help="the dc rows at the locked corners and the crossings with "
+                                               "res_xhigh_po's temperature slope applied")
+    sloped.add_argument("--limits", default="signoff/prereg.limits.toml", help="the locked limits and corners")
+    sloped.add_argument("--crossings", default="signoff/prereg.crossings.toml", help="the crossings' corners")
+    sloped.add_argument("--report", help="also write the report here")
+    sloped.add_argument("--workers", type=worker_count, default=0,
+                        help="decks run at once (default: cores, at most 5)")
+    sloped.set_defaults(run=slope)
     reader = commands.add_parser("read", help="after a bench's run: check that the loop regulated where it measured, "
                                               "read the lower gain margin of the loop bench, check the leak "
                                               "bench's EN-low state and read the startup bench's starts")

@@ -229,10 +229,10 @@ starts from the state that a power-up leaves:
 
 #. Every node set goes back to zero, since with ``uic`` ngspice starts a transient from the node sets where it
    has no ``.ic``. A transient with every node at zero then ramps VIN from 0 V in 10 us with EN following it (the
-   start-up sequence runs on the way), applies the bench's load from 15 to 20 us, once VOUT has come up, and runs
-   to 40 us in steps of at most 0.5 us. The leak bench and the startup bench's EN-low state keep EN low
+   start-up sequence runs on the way), applies the bench's load from 20 to 30 us, once VOUT has come up, and runs
+   to 60 us in steps of at most 0.5 us. The leak bench and the startup bench's EN-low state keep EN low
    throughout.
-#. The voltage of every net of the block at 40 us goes into a parameter, one for each net (58 of them, listed by
+#. The voltage of every net of the block at 60 us goes into a parameter, one for each net (58 of them, listed by
    ``cowlregsizer.netlist.inner_nets`` from the rendered netlists), and each net carries a node set on its
    parameter. ``alterparam`` and ``reset`` apply them, and ``reset`` also brings back the corner's temperature.
 #. The next ``op`` or DC sweep starts from those node sets and converges in Newton's method alone.
@@ -248,21 +248,19 @@ power-up at fs_cold and VIN 2.2 V ended on a state that cannot be real, with the
 uncaught; at 0.5 and 0.4 us the same deck regulated. The starts themselves keep their 20 ns step: at 50 ns the
 peak of the same start read 0.5 mV low.
 
-Two later changes cut the cost of the startup bench, whose supply starts had doubled it. The power-up ends at 40 us
-in place of 60 us, with the load from 15 to 20 us in place of 20 to 30 us; a run of the fault cc_tenth at ss,
--40 C, VIN 3.6 V, 0.1 mA and 100 pF, whose loop oscillates through its power-ups, took 19.0 s in place of 25.2 s.
-And the startup bench resets five times in place of nine: every analysis that starts from every node at zero (the
-target's power-up, the start from zero, the EN-low power-up and the held parts of the supply starts) runs from the
-same zero node sets, one after another, with its sources set by ``alter``, which needs no reset; the states that
-the restart and the supply starts go on from are kept in variables and applied by a reset each afterwards. A reset
-re-reads the kit's models, about 0.5 s of a run of 19 to 20 s at ff_cold, VIN 2.2 V, 0.1 mA and 100 pF. The
-target's power-up draws the bench's load as the starts do (``BSTART``, in proportion to VOUT and while EN is high)
-in place of the trim search's ramped current source. With the power-up of 60 us, that run printed the same figures
-with nine resets and with five, to every digit but the peak of the 1 ms ramp (0.08 mV). With both changes, over the
-bench's 72 runs on the schematic (``signoff sim`` of the startup bench at the nine corners and eight combinations,
-before and after), the targets moved by at most 10 uV, the settling times by at most 9.2 ns (0.1377 to 0.1469 us
-for the 50 us ramp at tt, VIN 3.6 V, 5 mA, 100 pF, where the starts meet the load's breakpoints at other times), the
-peaks by at most 0.42 mV and the release counts not at all.
+The startup bench, whose supply starts had doubled its cost, resets five times in place of nine: every analysis
+that starts from every node at zero (the target's power-up, the start from zero, the EN-low power-up and the held
+parts of the supply starts) runs from the same zero node sets, one after another, with its sources set by
+``alter``, which needs no reset; the states that the restart and the supply starts go on from are kept in
+variables and applied by a reset each afterwards. A reset re-reads the kit's models, about 0.5 s of a run of 19 to
+20 s at ff_cold, VIN 2.2 V, 0.1 mA and 100 pF. The target's power-up draws the bench's load as the starts do
+(``BSTART``, in proportion to VOUT and while EN is high) in place of the trim search's ramped current source; a
+node of its own for the start's load in place of the parameter sent the trim search's second sweep into gmin steps.
+That run printed the same figures with nine resets and with five, to every digit but the peak of the 1 ms ramp
+(0.08 mV). A power-up of 40 us in place of 60 us cost a quarter less in a run of the fault cc_tenth, whose loop
+oscillates through its power-ups, but with the load from 15 to 20 us, and also from 20 to 30 us, the dc bench's
+power-up at 27 C at tt and VIN 3.6 V stopped on a time step too small and its operating points fell into gmin steps,
+so the power-up stays at 60 us.
 
 A bench runs this twice: once at 27 C and the middle code, from which the trim search sweeps the code up and
 down, and once at the corner's temperature and the code found. A DC sweep of VIN from 3.6 V at sf_cold failed

@@ -50,12 +50,12 @@ PSRR_SWEEP = {"points": 20, "start": 1, "stop": 100e6}
 BENCHES = ("dc", "loop", "psrr", "leak", "startup")
 
 # the power-up that gives every bench its operating point: VIN's ramp from zero, the load's ramp once VOUT has come
-# up, and the transient's print step and end, in s. The power-up ends 20 us after the load has come up: a faulted
-# block that oscillates spends its whole power-up doing so (a run of the fault cc_tenth at ss, -40 C took 25.2 s
-# with a power-up of 60 us and 19.0 s with this one), and a clean one has settled long before. Against a power-up of
-# 60 us with the load from 20 to 30 us, the startup bench's targets moved by at most 10 uV, its settling times by
-# 10 ns and its peaks by 0.53 mV over its 72 runs (the starts meet the load's breakpoints at other times).
-POWER_UP = {"ramp": 10e-6, "load_from": 15e-6, "load_to": 20e-6, "power_step": 0.5e-6, "power_stop": 40e-6}
+# up, and the transient's print step and end, in s. The power-up ends 30 us after the load has come up: a faulted
+# block that oscillates spent most of its run in a power-up of 200 us, and a clean one had settled long before. A
+# power-up of 40 us cost a quarter less in a run of the fault cc_tenth, but with the load from 15 to 20 us, and also
+# from 20 to 30 us, the dc bench's power-up at 27 C at tt, VIN 3.6 V stopped on a time step too small, and the
+# operating points after it fell into gmin steps that overflow res_xhigh_po; at 60 us it regulates.
+POWER_UP = {"ramp": 10e-6, "load_from": 20e-6, "load_to": 30e-6, "power_step": 0.5e-6, "power_stop": 60e-6}
 # the startup bench's starts: EN's rise and its edge, and the transient's print step and end, in s; the end leaves
 # 40 us after EN, twice the specification's startup_time, so that a start that never settles shows it. With an
 # edge of 10 ns one restart at sf_hot stopped on a time step too small as EN rose; it passed with 100 ns. At tt, VIN
