@@ -308,33 +308,46 @@ before the line regulation took a power-up at each end of VIN, so their line_reg
 Beyond the locked corners, ``make crossings`` runs the dc bench on the schematic at the crossings of
 ``signoff/prereg.crossings.toml``: each process at -40 and 85 C with the resistor and capacitor corner opposite to
 the lock's pairing (ss with high, ff with low, tt, sf and fs with each), 16 in all, each at VIN 2.2 and 3.6 V for
-the rows that run at both. Every run finished with no error and no gmin step, regulated, and held every dc row:
+the rows that run at both. ``make slope`` (``cowlregsizer slope``) runs the same bench at the same crossings and at
+the nine locked corners on the combined library with res_xhigh_po's body given the older library's temperature
+slope (tc1 -1.47e-3 /K and tc2 2.7e-6 /K\ :sup:`2` about 27 C, which reads a resistor of W 1 um and L 33 um within
+0.02 % of the older library at -40, 27 and 85 C), since signoff's library drops the slope and the older library has
+no bin for MN (the note "The temperature slope of res_xhigh_po in ngspice"). It writes
+``doc/reports/slope.md``, holds each dc row of the locked limits to its bar and each run's regulation files to the
+reading's windows; ``tests/test_slope.py`` holds the sloped resistor against the slope's factor by hand and the
+older library's figures. Both runs below are at commit 6e75418, with the VIN detector in place. Every run finished
+with no error, regulated, and held every dc row:
 
-=============== ============ ============ ========= ========== =========
-Crossing        VOUT least   VOUT most    Load reg  Line reg   Iq most
-                (V)          (V)          (mV)      (mV/V)     (uA)
-=============== ============ ============ ========= ========== =========
-ss_cold_high    1.2064       1.2073       0.30      0.47       15.23
-ss_hot_high     1.1983       1.1996       0.42      0.61       19.54
-ff_cold_low     1.2115       1.2124       0.28      0.47       21.73
-ff_hot_low      1.2089       1.2102       0.43      0.65       27.33
-tt_cold_low     1.2053       1.2158       0.27      0.46       20.95
-tt_cold_high    1.2127       1.2136       0.29      0.44       15.72
-tt_hot_low      1.2019       1.2118       0.40      0.63       26.50
-tt_hot_high     1.2043       1.2055       0.43      0.58       19.83
-sf_cold_low     1.2142       1.2152       0.30      0.52       20.92
-sf_cold_high    1.2150       1.2160       0.32      0.49       15.67
-sf_hot_low      1.2099       1.2113       0.48      0.73       26.46
-sf_hot_high     1.2051       1.2066       0.52      0.67       19.74
-fs_cold_low     1.2083       1.2092       0.28      0.46       21.02
-fs_cold_high    1.2114       1.2123       0.29      0.43       15.76
-fs_hot_low      1.2081       1.2092       0.39      0.59       26.83
-fs_hot_high     1.2083       1.2094       0.40      0.54       20.09
-=============== ============ ============ ========= ========== =========
+=============== ======= ======= ======== ======== ======= ======= ======= ======= =======
+Crossing        VOUT    VOUT    Load reg Line reg Iq most VOUT    VOUT    Line reg Iq most
+                least   most    (mV)     (mV/V)   (uA)    least,  most,   slope    slope
+                (V)     (V)                               slope   slope   (mV/V)   (uA)
+                                                          (V)     (V)
+=============== ======= ======= ======== ======== ======= ======= ======= ======= =======
+ss_cold_high    1.2065  1.2075  0.31     0.49     14.84   1.1972  1.1982  0.49     13.42
+ss_hot_high     1.1985  1.1998  0.44     0.63     18.86   1.2067  1.2080  0.65     20.40
+ff_cold_low     1.2116  1.2126  0.29     0.48     21.16   1.2019  1.2028  0.47     19.11
+ff_hot_low      1.2091  1.2104  0.45     0.67     26.47   1.2175  1.2189  0.69     28.64
+tt_cold_low     1.2055  1.2160  0.29     0.50     20.43   1.1959  1.2064  0.48     18.44
+tt_cold_high    1.2129  1.2138  0.31     0.47     15.31   1.2034  1.2043  0.46     13.85
+tt_hot_low      1.2022  1.2120  0.42     0.67     25.67   1.2106  1.2204  0.69     27.79
+tt_hot_high     1.2045  1.2057  0.45     0.61     19.17   1.2127  1.2140  0.62     20.75
+sf_cold_low     1.2144  1.2154  0.31     0.54     20.41   1.2040  1.2050  0.53     18.42
+sf_cold_high    1.2151  1.2162  0.33     0.51     15.27   1.2049  1.2059  0.50     13.81
+sf_hot_low      1.2102  1.2117  0.50     0.74     25.69   1.2192  1.2208  0.77     27.82
+sf_hot_high     1.2055  1.2069  0.54     0.69     19.16   1.2144  1.2159  0.71     20.72
+fs_cold_low     1.2085  1.2094  0.31     0.49     20.47   1.1995  1.2005  0.47     18.48
+fs_cold_high    1.2115  1.2124  0.31     0.45     15.34   1.2027  1.2036  0.45     13.87
+fs_hot_low      1.2082  1.2094  0.41     0.61     25.95   1.2158  1.2171  0.64     28.07
+fs_hot_high     1.2085  1.2096  0.42     0.56     19.39   1.2159  1.2171  0.58     20.97
+=============== ======= ======= ======== ======== ======= ======= ======= ======= =======
 
-At tt with low resistance the trim search finds code 19 at VIN 2.2 V and 18 at 3.6 V, which is the spread of VOUT
-there. The same crossings with the older library under ``libs.tech/ngspice``, which applies res_xhigh_po's
-temperature slope, are not run yet (pending row ``cowlregsizer:crossings``).
+At tt with low resistance the trim search finds different codes at VIN 2.2 and 3.6 V, which is the spread of VOUT
+there. The slope moves VOUT down by about 9 mV at -40 C and up by about 9 mV at 85 C (Vref's cancellation of the
+resistors is not exact) and raises the quiescent current at 85 C: the least margin of quiescent_current is 1.36 uA,
+28.64 uA at ff_hot_low and VIN 3.6 V against 30 uA, where the sizer, which carries the slope in its check,
+predicted 28.00 uA at ff, 85 C, low resistance and 3.6 V against its own target of 28.5 uA. Over the nine locked
+corners with the slope the worst figures are in ``doc/reports/slope.md``.
 
 Predictions beside the dc bench
 -------------------------------
