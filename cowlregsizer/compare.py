@@ -181,7 +181,7 @@ def split_netlist(sizing, folder):
 
 def header(library, process, temperature, netlists, vdd):
     """What signoff puts before a bench: the corner's models, the cells, the temperature and the supply."""
-    lines = [f".lib {library} {process}"] + [f".include {path}" for path in netlists]
+    lines = sweep.section_lines(library, process) + [f".include {path}" for path in netlists]
     lines += [f".temp {temperature:g}", f".param vdd={vdd}"]
     return "\n".join(lines)
 
@@ -215,7 +215,8 @@ def block_decks(sizing, build, folder=None, points=None):
         vin = point["by_vin"][0]["vin"]
         folder = base / name
         stage = render("compare_stages.sp.j2", ngspice.prepare(folder / "stages") / "stages.sp",
-                       corner=point["process"], temperature=point["temperature"], library=library,
+                       corner=point["process"], temperature=point["temperature"],
+                       models=sweep.section_lines(library, point["process"]),
                        ea_netlist=ea_netlist, block_netlist=split, rail=sizing.ea.supply, vin=vin, load=load,
                        cload=cload, bits=sizing.trim_bits, code=point["trim_code"], vout=data["vout"],
                        devices=sizing.devices, resistors=sizing.resistors, trim_bits=sizing.trim_bits, **STAGE_SWEEP)

@@ -509,8 +509,8 @@ dips VIN and EN together from their value to 1.4 V (0.2 V under the lowest falli
 for 5 us, 1 us after the start from zero, with edges of 1 us. A supply start is timed from VIN rising through
 2.2 V, and one that has settled by then reads zero; t_settle and vout_peak are the worst of the start from zero
 and the three supply starts, and releases the first count that is not one. The ramps integrate the held part in
-steps of up to 0.5 us, stopped once the detector's output passes 0.3 V, and the start from there at 50 ns steps;
-the dip runs on in the start's own analysis. The figures below are from ``signoff run signoff/prereg.toml`` at
+steps of up to 1 us, stopped once the detector's output passes 0.3 V, and the start from there at steps of up to
+50 ns (the 50 us ramp) and 200 ns (the 1 ms ramp); the dip runs on in the start's own analysis. The figures below are from ``signoff run signoff/prereg.toml`` at
 commit 7e4c5c0, on the schematic: the highest peak and the longest settling time of the three supply starts over
 the eight combinations of VIN, load and capacitance, with where each occurs. Every start released exactly once.
 
@@ -715,7 +715,9 @@ that made it. For the block, at each of the five process corners and three tempe
   low-frequency value. The EA stage runs from INP to its output with M7's gate as its load, and MH with MHW
   open and MED as the released block leaves them (the sizer's uncompensated EA pole), the buffer stage from M7's gate to the gate of MN with VOUT held (the sizer's
   ``buffer_held``), and the output stage from the gate of MN to VOUT with the divider, 0.1 mA and 20 pF (the
-  sizer's output pole). The deck fails where a stage's free node sits more than 5 mV from the block's;
+  sizer's output pole). The deck fails where a stage's free node sits more than 5 mV from the block's; it runs
+  at reltol 1e-4, since at ngspice's default the block's operating point stopped 9 mV off on the gate of MN at ff
+  and 85 C, where its node set is 0.3 V away;
 - VOUT at the middle code, from the dc bench;
 - the phase margin and gain_margin_low at the four loads and capacitances, from the loop bench.
 
@@ -725,19 +727,25 @@ iteration limit. The poles are therefore read from the AC response of single-sta
 ``cowlregsizer:compare:pz`` stays. ``test_output_pole_beside_a_hand_calculation`` checks the output stage's pole
 at tt and 27 C against (gm + gmb + gds) / (2 pi CL) from ngspice's own values of MN, within 5 %.
 
-The worst ratio of each figure in the committed report, sizer over ngspice:
+Each deck carries the lines of the corner's section of the kit's library (``sweep.section_lines``) in place of a
+``.lib`` statement, which ngspice reads again in full at every reset: a loop bench with three resets took 10.3 s
+with the statement and 5.8 s with the lines, with the same figures, and the whole comparison on two cores 448 s
+and 239 s with the same report.
+
+The worst ratio of each figure in the committed report, from the sizing with the VIN detector (the report of the
+CI run at commit 6e75418 holds the same figures), sizer over ngspice:
 
 ================ ============ ========================= ==============
 Figure           Worst ratio  At                        Within 10 %
 ================ ============ ========================= ==============
 Ib               1.021        ss, -40 C                 yes
 Vref             1.006        sf, -40 C                 yes
-EA gain          0.926        ss, -40 C                 yes
-EA pole          1.231        ss, -40 C                 no
-buffer pole      1.226        sf, 85 C                  no
+EA gain          0.925        ss, -40 C                 yes
+EA pole          1.256        ss, -40 C                 no
+buffer pole      1.178        sf, 85 C                  no
 output pole      1.082        ff, 85 C                  yes
 VOUT             1.016        ff, 85 C                  yes
-phase margin     0.968        sf, -40 C, 0.1 mA, 100 pF yes
+phase margin     0.967        sf, -40 C, 0.1 mA, 100 pF yes
 gain_margin_low  0.937        ss, -40 C, 0.1 mA, 100 pF yes
 ================ ============ ========================= ==============
 

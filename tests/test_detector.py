@@ -40,7 +40,7 @@ def predicted(sizing, corner):
 def library_lines(settings):
     """The corner's models, with the resistor corner's sheet where the specification pairs one."""
     res = settings.get("res", "nom")
-    lines = [f".lib {sweep.library()} {settings['process']}"]
+    lines = sweep.section_lines(sweep.library(), settings['process'])
     if res != "nom":
         lines.append(f".include {Path(sweep.library()).parent / 'continuous' / f'parameters_res_{res}.spice'}")
     return "\n".join(lines + [f".temp {settings['temp']:g}"])

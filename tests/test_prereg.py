@@ -183,7 +183,7 @@ def dc_bench(folder, corner="tt", temperature=27.0, vin=3.0, schematic=None, see
     bench = (ROOT / "build" / "benches" / "dc.sp").read_text().split("\n", 1)[1]
     section = f"{corner}_mm" if seed is not None else corner
     deck = folder / "dc.sp"
-    deck.write_text(f"dc bench at {corner}\n.lib {sweep.library()} {section}\n"
+    deck.write_text(f"dc bench at {corner}\n" + "\n".join(sweep.section_lines(sweep.library(), section)) + "\n"
                     + (f".option seed={seed}\n" if seed is not None else "")
                     + f".temp {temperature}\n.param vdd={vin}\n"
                     f".include {ROOT / 'build' / 'netlist' / 'prereg_ea.spice'}\n"

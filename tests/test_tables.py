@@ -367,3 +367,26 @@ def test_previous_report_is_read(tmp_path):
         report.read_previous(tmp_path / "cut.md")
     with pytest.raises(InputError, match="no such file"):
         report.read_previous(tmp_path / "absent.md")
+
+
+def test_a_section_as_its_lines():
+    """The section's .param lines and its includes, from the library's folder, in the library's order."""
+    lines = sweep.section_lines(sweep.library(), "ss")
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert len(includes) == 13 and len([line for line in lines if line.startswith(".param")]) == 5
+    assert includes[0] == str(sweep.library().parent / "continuous" / "parameters_fet_ss.spice")
+    assert includes[-1] == str(sweep.library().parent / "rescap" / "res_typical__cap_typical__lin.spice")
+    assert sweep.section_lines(sweep.library(), "ss_mm")[0] == ".param MC_MM_SWITCH=1"
+
+
+def test_a_section_that_the_library_lacks_is_refused():
+    with pytest.raises(InputError, match="no section nokit"):
+        sweep.section_lines(sweep.library(), "nokit")
+
+
+@pytest.mark.parametrize("case, message", [("other_statement.lib.spice", "neither .param nor .include"),
+                                           ("missing_include.lib.spice", "which is missing")])
+def test_a_section_that_cannot_be_read_as_lines_is_refused(case, message):
+    with pytest.raises(InputError, match=message):
+        sweep.section_lines(CASES / "library" / case, "tt")

@@ -94,6 +94,32 @@ def library(name="sky130A"):
     return path
 
 
+def section_lines(lib, corner):
+    """The lines of one section of the library as a .lib statement reads them: its .param lines, and its .include
+    lines with the library's folder in front. ngspice reads a .lib statement's whole file again at every reset,
+    which doubled the time of a loop bench with three resets (10.3 s against 5.8 s at tt, same figures), so the
+    decks that reset carry these lines in its place. Any other statement in the section is refused."""
+    text = Path(lib).read_text()
+    section = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl", text, re.S | re.M)
+    if not section:
+        raise InputError(f"{lib}: no section {corner}")
+    lines = []
+    for line in section.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            lines.append(line.strip())
+        elif words[0].lower() == ".include" and len(words) == 2:
+            path = Path(lib).parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise InputError(f"{lib}: section {corner} includes {path}, which is missing")
+            lines.append(f".include {path}")
+        else:
+            raise InputError(f"{lib}: section {corner}: a line that is neither .param nor .include: {line.strip()}")
+    return lines
+
+
 def model_files(lib, corners):
     """The library and every file that its sections for the corners include."""
     text = lib.read_text()

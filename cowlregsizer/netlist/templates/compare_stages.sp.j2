@@ -1,6 +1,6 @@
 prereg stages at {{ corner }}, {{ temperature }} C: the block with its core and EA on an ideal rail, and each stage alone
 {% from "prereg_parts.j2" import fet, divider, buffer, pass with context %}
-.lib {{ library }} {{ corner }}
+{{ models | join("\n") }}
 .include {{ ea_netlist }}
 .include {{ block_netlist }}
 .temp {{ temperature }}
