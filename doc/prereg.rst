@@ -477,15 +477,15 @@ capacitances), are from the run named in `Supply starts`_.
 Corner      Rising  Falling 3 sigma Comparisons Regulation Releases on the
             V       V       mV      V           at 5 mA, V ramps, VIN in V
 =========== ======= ======= ======= =========== ========== ===================
-tt          1.891   1.771   41      1.592       1.932      1.911 to 2.073
+tt          1.891   1.771   41      1.592       1.932      1.910 to 2.074
 ss_cold     2.060   1.934   42      1.530       1.946      2.096 to 2.256
-ss_hot      1.828   1.710   41      1.646       2.029      1.868 to 2.005
-ff_cold     1.980   1.857   42      1.554       1.859      1.983 to 2.203
+ss_hot      1.828   1.710   41      1.646       2.029      1.868 to 2.006
+ff_cold     1.980   1.857   42      1.554       1.859      1.983 to 2.204
 ff_hot      1.735   1.620   41      1.663       1.925      1.755 to 1.929
 sf_cold     1.953   1.831   42      1.524       1.837      1.945 to 2.129
 sf_hot      1.713   1.598   41      1.634       1.905      1.738 to 1.892
 fs_cold     2.085   1.959   42      1.561       1.970      2.132 to 2.335
-fs_hot      1.847   1.729   41      1.678       2.053      1.893 to 2.049
+fs_hot      1.847   1.729   41      1.678       2.053      1.893 to 2.050
 =========== ======= ======= ======= =========== ========== ===================
 
 The least room of the rising threshold less 3 sigma over the comparisons' bound is 28.9 mV (sf, 85 C, high
@@ -511,26 +511,26 @@ for 5 us, 1 us after the start from zero, with edges of 1 us. A supply start is 
 and the three supply starts, and releases the first count that is not one. The ramps integrate the held part in
 steps of up to 1 us, stopped once the detector's output passes 0.3 V, and the start from there at steps of up to
 50 ns (the 50 us ramp) and 200 ns (the 1 ms ramp); the dip runs on in the start's own analysis. The figures below are from ``signoff run signoff/prereg.toml`` at
-commit 7e4c5c0, on the schematic: the highest peak and the longest settling time of the three supply starts over
+commit 6e75418 (the CI run on two cores), on the schematic: the highest peak and the longest settling time of the three supply starts over
 the eight combinations of VIN, load and capacitance, with where each occurs. Every start released exactly once.
 
 =========== ======= ====================== ======= ======================
 Corner      Peak, V At (VIN, load, CL)     Settle  At (VIN, load, CL)
                                            us
 =========== ======= ====================== ======= ======================
-tt          1.2206  3.6 V, 0.1 mA, 100 pF  3.567   2.2 V, 5 mA, 20 pF
-ss_cold     1.2625  3.6 V, 0.1 mA, 100 pF  3.177   2.2 V, 5 mA, 100 pF
-ss_hot      1.2401  3.6 V, 0.1 mA, 100 pF  2.416   2.2 V, 5 mA, 20 pF
-ff_cold     1.2218  3.6 V, 0.1 mA, 100 pF  5.217   2.2 V, 5 mA, 20 pF
-ff_hot      1.2098  3.6 V, 0.1 mA, 100 pF  4.341   2.2 V, 5 mA, 20 pF
-sf_cold     1.2500  3.6 V, 0.1 mA, 100 pF  3.698   2.2 V, 5 mA, 20 pF
+tt          1.2206  3.6 V, 0.1 mA, 100 pF  3.565   2.2 V, 5 mA, 20 pF
+ss_cold     1.2627  3.6 V, 0.1 mA, 100 pF  3.173   2.2 V, 5 mA, 100 pF
+ss_hot      1.2399  3.6 V, 0.1 mA, 100 pF  2.417   2.2 V, 5 mA, 20 pF
+ff_cold     1.2219  3.6 V, 0.1 mA, 100 pF  5.215   2.2 V, 5 mA, 20 pF
+ff_hot      1.2098  3.6 V, 0.1 mA, 100 pF  4.339   2.2 V, 5 mA, 20 pF
+sf_cold     1.2500  3.6 V, 0.1 mA, 100 pF  3.702   2.2 V, 5 mA, 20 pF
 sf_hot      1.2181  3.6 V, 0.1 mA, 100 pF  3.296   2.2 V, 5 mA, 20 pF
-fs_cold     1.2507  3.6 V, 0.1 mA, 100 pF  4.775   2.2 V, 5 mA, 20 pF
-fs_hot      1.2233  3.6 V, 0.1 mA, 100 pF  3.494   2.2 V, 5 mA, 20 pF
+fs_cold     1.2502  3.6 V, 0.1 mA, 100 pF  4.770   2.2 V, 5 mA, 20 pF
+fs_hot      1.2240  3.6 V, 0.1 mA, 100 pF  3.491   2.2 V, 5 mA, 20 pF
 =========== ======= ====================== ======= ======================
 
-Over every start of the run, startup_time is at most 5.217 us (ff_cold, 2.2 V, 5 mA, 20 pF) and startup_peak
-1.2764 V (ss_cold, 3.6 V, 0.1 mA, 100 pF, the start from zero).
+Over every start of the run, startup_time is at most 5.215 us (ff_cold, 2.2 V, 5 mA, 20 pF, the 50 us ramp) and
+startup_peak 1.2759 V (ss_cold, 3.6 V, 0.1 mA, 100 pF, the start from zero).
 
 Three details decided the circuit:
 
