@@ -49,24 +49,27 @@ def slope_factor(temperature):
 
 
 def model_lines(library, resistors, process, res="nom", cap="nom"):
-    """The includes of the combined library's section for a process, with the resistor and capacitor corner's
-    parameter and rescap files, and the sloped copy of models_resistors.spice."""
-    root = Path(library).parent
+    """The lines of the combined library's section for a process, with the resistor and capacitor corner's
+    parameter and rescap files in place of the nominal ones and the sloped copy of models_resistors.spice; each
+    file swapped must stand in the section exactly once."""
     rescap = {"nom": "typical", "low": "low", "high": "high"}
-    if process not in ("tt", "ss", "ff", "sf", "fs") or res not in rescap or cap not in rescap:
+    if res not in rescap or cap not in rescap:
         raise InputError(f"no library section for process {process}, res {res}, cap {cap}")
-    pair = f"res_{rescap[res]}__cap_{rescap[cap]}"
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             None, "continuous/models_capacitors.spice", f"corners/{process}.spice",
-             f"corners/{process}/specialized_cells.spice", f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in files:
-        path = resistors if name is None else root / name
-        if not Path(path).is_file():
-            raise InputError(f"{path}: no such file")
-        lines.append(f".include {path}")
+    root = Path(library).parent
+    pair = f"rescap/res_{rescap[res]}__cap_{rescap[cap]}"
+    swaps = {root / "continuous" / "parameters_res_nom.spice": root / "continuous" / f"parameters_res_{res}.spice",
+             root / "continuous" / "parameters_cap_nom.spice": root / "continuous" / f"parameters_cap_{cap}.spice",
+             root / "rescap" / "res_typical__cap_typical.spice": root / f"{pair}.spice",
+             root / "rescap" / "res_typical__cap_typical__lin.spice": root / f"{pair}__lin.spice",
+             root / "continuous" / "models_resistors.spice": Path(resistors)}
+    lines = sweep.section_lines(library, process)
+    for old, new in swaps.items():
+        found = [index for index, line in enumerate(lines) if line == f".include {old}"]
+        if len(found) != 1:
+            raise InputError(f"{library}: section {process} includes {old} {len(found)} times, not once")
+        if not new.is_file():
+            raise InputError(f"{new}: no such file")
+        lines[found[0]] = f".include {new}"
     return lines
 
 

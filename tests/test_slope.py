@@ -72,10 +72,24 @@ def test_a_missing_library_is_refused(tmp_path):
         slope.sloped_resistors(tmp_path / "nokit" / "sky130.lib.spice", tmp_path)
 
 
-@pytest.mark.parametrize("process, res", [("nokit", "nom"), ("tt", "middle")])
-def test_a_section_that_the_library_lacks_is_refused(process, res, tmp_path):
-    with pytest.raises(InputError, match="no library section"):
+@pytest.mark.parametrize("process, res, message", [("nokit", "nom", "no section nokit"),
+                                                    ("tt", "middle", "no library section")])
+def test_a_section_that_the_library_lacks_is_refused(process, res, message, tmp_path):
+    with pytest.raises(InputError, match=message):
         slope.model_lines(sweep.library(), tmp_path / "models_resistors.spice", process, res)
+
+
+def test_the_corner_files_in_place_of_the_nominal_ones(tmp_path):
+    resistors = slope.sloped_resistors(sweep.library(), tmp_path)
+    lines = slope.model_lines(sweep.library(), resistors, "ff", "low", "high")
+    root = sweep.library().parent
+    assert f".include {root / 'continuous' / 'parameters_fet_ff.spice'}" in lines
+    assert f".include {root / 'continuous' / 'parameters_res_low.spice'}" in lines
+    assert f".include {root / 'continuous' / 'parameters_cap_high.spice'}" in lines
+    assert f".include {root / 'rescap' / 'res_low__cap_high__lin.spice'}" in lines
+    assert f".include {resistors}" in lines
+    assert not any("_nom" in line or "typical" in line or line.endswith("continuous/models_resistors.spice")
+                   for line in lines)
 
 
 def test_the_corners_of_the_lock_and_the_crossings():

@@ -122,16 +122,13 @@ def section_lines(lib, corner):
 
 def model_files(lib, corners):
     """The library and every file that its sections for the corners include."""
-    text = lib.read_text()
     files = [lib]
     for corner in corners:
-        section = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl", text, re.S | re.M)
-        if not section:
-            raise InputError(f"{lib}: no section {corner}")
-        for name in re.findall(r"^\.include\s+(\S+)", section.group(1), re.M):
-            path = lib.parent / name
-            if path not in files:
-                files.append(path)
+        for line in section_lines(lib, corner):
+            if line.startswith(".include "):
+                path = Path(line.split(None, 1)[1])
+                if path not in files:
+                    files.append(path)
     return files
 
 

@@ -85,8 +85,10 @@ echo "time {{ regulation | join(" ") }}" > regulation-{{ label }}
 echo "0{% for vector in regulation %} $&cw_point{{ loop.index }}{% endfor %}" >> regulation-{{ label }}
 {%- endmacro %}
 
-{% macro stash_state(label) %}
+{% macro stash_state(label, comment=True) %}
+{% if comment %}
 * the nets' values at the last point, kept as variables ({{ label }}) until apply_state makes them node sets
+{% endif %}
 let cw_last = length(v(vout)) - 1
 {% for net, name in node_sets %}
 let cw_net = v({{ net }})[cw_last]
@@ -94,8 +96,10 @@ set cw_{{ label }}_{{ loop.index }} = "$&cw_net"
 {% endfor %}
 {%- endmacro %}
 
-{% macro apply_state(label) %}
+{% macro apply_state(label, comment=True) %}
+{% if comment %}
 * the nets' values kept as {{ label }} become the node sets, applied by the next reset
+{% endif %}
 {% for net, name in node_sets %}
 alterparam {{ name }}=$cw_{{ label }}_{{ loop.index }}
 {% endfor %}
@@ -103,11 +107,8 @@ alterparam {{ name }}=$cw_{{ label }}_{{ loop.index }}
 
 {% macro keep_state() %}
 * the nets' values at the last point become the node sets of the next analysis
-let cw_last = length(v(vout)) - 1
-{% for net, name in node_sets %}
-let cw_net = v({{ net }})[cw_last]
-alterparam {{ name }}=$&cw_net
-{% endfor %}
+{{ stash_state("last", comment=False) }}
+{{ apply_state("last", comment=False) }}
 {%- endmacro %}
 
 {% macro regulating(label) %}

@@ -1,37 +1,40 @@
 prereg startup bench: EN rising with every node at zero and from the EN-low resting state, EN tied to VIN on supply ramps and a dip, settling against the corner's trimmed VOUT
 {% from "bench_parts.j2" import integration, trim_sources, node_set_cards, begin, zero_node_sets, record, stash_state, apply_state, regulating, trim_search with context %}
+{# VIN's and EN's PWL points: VIN from v0 at zero time to top at rise, its dip from dip_at; EN's source from zero to
+   e1 at en_at and e2 at en_to, and down to e3 with VIN's dip. The netlist's sources and drive() take the same
+   points, so that every analysis meets the same breakpoints. #}
+{% macro t(value) %}{{ value if value is string else "%.12g" % value }}{% endmacro %}
+{% macro vin_points(top, v0, rise, dip_at) -%}
+0 {{ v0 }} {{ t(rise) }} {{ top }} {{ t(dip_at) }} {{ top }} {{ t(dip_at + dip_edge) }} {{ dip_level }} {{ t(dip_at + dip_edge + dip_hold) }} {{ dip_level }} {{ t(dip_at + 2 * dip_edge + dip_hold) }} {{ top }}
+{%- endmacro %}
+{% macro en_points(e1, e2, e3, en_at, en_to, dip_at) -%}
+0 0 {{ t(en_at) }} {{ e1 }} {{ t(en_to) }} {{ e2 }} {{ t(dip_at) }} {{ e2 }} {{ t(dip_at + dip_edge) }} {{ e3 }} {{ t(dip_at + dip_edge + dip_hold) }} {{ e3 }} {{ t(dip_at + 2 * dip_edge + dip_hold) }} {{ e2 }}
+{%- endmacro %}
 {# The sources of one analysis, set by alter: VIN from cw_vdd * from_ at zero time to cw_vdd at rise, its dip from
-   dip_at, EN's PWL source and its share of VIN; the trim search's load is off, since BSTART draws the bench's
-   load. The points are those of the netlist's own PWL sources, so that the integration meets the same
-   breakpoints. #}
+   dip_at, EN's PWL source (en_mid and en_top of VIN at en_at and en_to, en_dc in an operating point) and its share
+   en_vin of VIN; the trim search's load is off, since BSTART draws the bench's load. #}
 {% macro drive(from_=0, rise=ramp, en_at=ramp / 2, en_mid=0.5, en_to=ramp, en_top=1, en_dc=1, en_vin=0, dip_at=10) %}
 let cw_v0 = {{ from_ }} * $cw_vdd
 let cw_e1 = {{ en_mid }} * $cw_vdd
 let cw_e2 = {{ en_top }} * $cw_vdd
 let cw_e3 = {{ en_top }} * {{ dip_level }}
 let cw_e0 = {{ en_dc }} * $cw_vdd
-alter @vin[pwl] = [ 0 $&cw_v0 {{ rise if rise is string else "%.12g" % rise }} $cw_vdd {{ "%.12g" % dip_at }} $cw_vdd {{ "%.12g" % (dip_at + dip_edge) }} {{ dip_level }} {{ "%.12g" % (dip_at + dip_edge + dip_hold) }} {{ dip_level }} {{ "%.12g" % (dip_at + 2 * dip_edge + dip_hold) }} $cw_vdd ]
-alter @ven[pwl] = [ 0 0 {{ "%.12g" % en_at }} $&cw_e1 {{ "%.12g" % en_to }} $&cw_e2 {{ "%.12g" % dip_at }} $&cw_e2 {{ "%.12g" % (dip_at + dip_edge) }} $&cw_e3 {{ "%.12g" % (dip_at + dip_edge + dip_hold) }} $&cw_e3 {{ "%.12g" % (dip_at + 2 * dip_edge + dip_hold) }} $&cw_e2 ]
+alter @vin[pwl] = [ {{ vin_points("$cw_vdd", "$&cw_v0", rise, dip_at) }} ]
+alter @ven[pwl] = [ {{ en_points("$&cw_e1", "$&cw_e2", "$&cw_e3", en_at, en_to, dip_at) }} ]
 alter @ven[dc] = $&cw_e0
 alter @een[gain] = {{ en_vin }}
-alter @iload[pwl] = [ 0 0 {{ "%.12g" % load_from }} 0 {{ "%.12g" % load_to }} 0 ]
+alter @iload[pwl] = [ 0 0 {{ t(load_from) }} 0 {{ t(load_to) }} 0 ]
 alter @iload[dc] = 0
 {%- endmacro %}
 {{ header }}
 {{ integration() }}
-* VIN and EN, as the trim search's power-up takes them; every later analysis sets its own with drive(). In a power-up
-* VIN ramps from zero in cw_rise and EN follows it (cw_from 0); in a start VIN holds its value from zero time
-* (cw_from 1) and EN rises at cw_en_at, in {{ "%g" % (enable_edge * 1e9) }} ns. cw_en_dc is EN's level in an operating point. From cw_dip_at VIN
-* dips to cw_dip for {{ "%g" % (dip_hold * 1e6) }} us, with edges of {{ "%g" % (dip_edge * 1e6) }} us, and EN with it. EN is the PWL source's level plus cw_en_vin times VIN;
-* tied to VIN, the PWL source stays at zero (cw_en_dc, cw_en_mid and cw_en_top 0).
-.param cw_from=0 cw_rise={{ "%g" % ramp }} cw_en_at={{ "%g" % (ramp / 2) }} cw_en_mid=0.5 cw_en_to={{ "%g" % ramp }} cw_en_dc=1
-.param cw_en_vin=0 cw_en_top=1 cw_dip_at=10 cw_dip={{ "%g" % dip_level }}
-VIN vin 0 DC {vdd} PWL(0 {vdd*cw_from} {cw_rise} {vdd} {cw_dip_at} {vdd} {cw_dip_at+{{ "%g" % dip_edge }}} {cw_dip}
-+ {cw_dip_at+{{ "%g" % (dip_edge + dip_hold) }}} {cw_dip} {cw_dip_at+{{ "%g" % (2 * dip_edge + dip_hold) }}} {vdd})
-VEN enp 0 DC {vdd*cw_en_dc} PWL(0 0 {cw_en_at} {vdd*cw_en_mid} {cw_en_to} {vdd*cw_en_top} {cw_dip_at} {vdd*cw_en_top}
-+ {cw_dip_at+{{ "%g" % dip_edge }}} {cw_dip*cw_en_top} {cw_dip_at+{{ "%g" % (dip_edge + dip_hold) }}} {cw_dip*cw_en_top}
-+ {cw_dip_at+{{ "%g" % (2 * dip_edge + dip_hold) }}} {vdd*cw_en_top})
-EEN en enp vin 0 {cw_en_vin}
+* VIN and EN as the trim search's power-up takes them: VIN ramps from zero in {{ "%g" % (ramp * 1e6) }} us and EN follows it. Every later
+* analysis sets them with drive(): in a start VIN holds its value from zero time and EN rises in {{ "%g" % (enable_edge * 1e9) }} ns; VIN
+* may dip to {{ dip_level }} V for {{ "%g" % (dip_hold * 1e6) }} us, with edges of {{ "%g" % (dip_edge * 1e6) }} us, and EN with it. EN is the PWL source's level plus EEN's gain
+* times VIN; tied to VIN, the PWL source stays at zero.
+VIN vin 0 DC {vdd} PWL({{ vin_points("{vdd}", 0, ramp, 10) }})
+VEN enp 0 DC {vdd} PWL({{ en_points("{vdd*0.5}", "{vdd}", dip_level, ramp / 2, ramp, 10) }})
+EEN en enp vin 0 0
 XDUT vin vout vout en {% for bit in range(bits) %}trim{{ bit }} {% endfor %}0 prereg
 * the trim search's load, applied once VOUT has come up; the starts set it to zero
 ILOAD vout 0 DC {cw_load} PWL(0 0 {{ "%g" % load_from }} 0 {{ "%g" % load_to }} {cw_load})
