@@ -108,7 +108,8 @@ First review
        domain crossing loses its bias.
      - Degrades margin
      - Stretch rows step_peak and step_dip. The domain-crossing cascode is native.
-     - Not covered yet (pending rows stretch:step_peak and stretch:step_dip).
+     - Missed on the schematic: at sf_hot, VIN 3.6 V, code 26, a current-sink step took VOUT to 0.88 and 1.55 V;
+       over tt, ss_cold, fs_cold, ff_hot and sf_hot, both VIN and CL, 0.81 to 1.61 V. Steps bench not built.
 
 Measured on the amplifier
 -------------------------
@@ -336,9 +337,10 @@ from zero. The fix was reviewed again for failures at limits and mode changes, b
      - Blocks startup_peak at the hot corners or every 2.2 V row at ss, -40 C
      - The detector compares the divided VIN with the difference of an enhancement and a native threshold (0.627
        to 0.693 V over the corners), and guards the VIN-domain comparisons only.
-     - The sizer's checks: the rising threshold less 3 sigma lies 28.9 mV or more above the comparisons' least
-       VIN, and plus 3 sigma 61.8 mV or more under 2.2 V, at every corner and resistor corner;
-       ``tests/test_detector.py`` on the product's macro.
+     - The sizer's checks, by its prediction: the rising threshold less 3 sigma lies 28.9 mV or more above the
+       comparisons' least VIN, and plus 3 sigma 61.8 mV or more under 2.2 V, at every corner and resistor corner;
+       ``tests/test_detector.py`` on the product's macro, whose slow-ramp threshold at fs, -40 C (2.123 V) with
+       the sizer's 3 sigma (42 mV) leaves 35 mV under 2.2 V.
    * - F6
      - With the extracted block the sign-off outgrows the 60 minutes of CI; a 1 ms ramp at 20 ns steps costs
        about 65 s a run.

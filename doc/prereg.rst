@@ -488,10 +488,13 @@ fs_cold     2.085   1.959   42      1.561       1.970      2.132 to 2.335
 fs_hot      1.847   1.729   41      1.678       2.053      1.893 to 2.050
 =========== ======= ======= ======= =========== ========== ===================
 
-The least room of the rising threshold less 3 sigma over the comparisons' bound is 28.9 mV (sf, 85 C, high
-resistance), and of the rising threshold plus 3 sigma under 2.2 V 61.8 mV (fs, -40 C, low resistance). At the hot
-corners the loop needs more VIN at 5 mA than the detector's threshold, so a supply start at 5 mA there is released
-in dropout and comes into regulation as VIN rises.
+The sizer predicts a least room of the rising threshold less 3 sigma over the comparisons' bound of 28.9 mV (sf,
+85 C, high resistance), and of the rising threshold plus 3 sigma under 2.2 V of 61.8 mV (fs, -40 C, low
+resistance). ngspice's rising threshold at fs, -40 C on the 2 ms ramp of ``tests/test_detector.py`` is 2.123 V
+(nominal resistance, a run of the test at commit 9828248), 38 mV over the sizer's 2.085 V; with the sizer's 3
+sigma of 42 mV it leaves 35 mV under 2.2 V. At the hot corners the loop needs more VIN at 5 mA than the
+detector's threshold, so a supply start at 5 mA there is released in dropout and comes into regulation as VIN
+rises.
 
 The release's third condition of the fifth rule, that the tap has passed Vref, is not built. Gated on the tap's
 comparison (tp), the release came late at every corner tried: at ss, -40 C, VIN 3.6 V, 0.1 mA and 100 pF, Vref
@@ -696,11 +699,12 @@ The least margin is 55.1 degrees at ss_hot, VIN 2.2 V, 0.1 mA and 100 pF, where 
 (``pm`` row of ``doc/reports/compare.md`` for the grid); M7's series switch MS7 took about 0.4 degrees there. The
 fault cc_tenth (Cc a tenth as wide) fails the phase_margin row in the same run.
 
-disabled_leakage is met on the schematic at every corner: at most 82.2 nA (fs_hot) against 100 nA, under 1.1 nA
-at -40 and 27 C. With EN low the core and the EA are off, so VOUT rests at 0.26 to 0.44 V, where the native pass
-device's leakage from VIN meets the leakage of what remains on VOUT. Before the core was switched off, the same
-bench read 147 to 851 nA at 85 C with VOUT near 0.3 V, where MN's subthreshold current ran the core (M8 of the
-design review).
+disabled_leakage is met on the schematic at every corner with no load on VOUT: at most 82.2 nA (fs_hot) against
+100 nA, under 1.1 nA at -40 and 27 C. With EN low the core and the EA are off, so VOUT rests at 0.26 to 0.44 V, where
+the native pass device's leakage from VIN meets the leakage of what remains on VOUT. A load on VOUT draws its
+current from VIN through MN while EN is low, since the native MN conducts with its gate at VSS. Before the core was
+switched off, the same bench read 147 to 851 nA at 85 C with VOUT near 0.3 V, where MN's subthreshold current ran
+the core (M8 of the design review).
 
 Predictions beside ngspice
 --------------------------
