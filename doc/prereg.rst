@@ -489,12 +489,11 @@ fs_hot      1.847   1.729   41      1.678       2.053      1.893 to 2.050
 =========== ======= ======= ======= =========== ========== ===================
 
 The sizer predicts a least room of the rising threshold less 3 sigma over the comparisons' bound of 28.9 mV (sf,
-85 C, high resistance), and of the rising threshold plus 3 sigma under 2.2 V of 61.8 mV (fs, -40 C, low
-resistance). ngspice's rising threshold at fs, -40 C on the 2 ms ramp of ``tests/test_detector.py`` is 2.123 V
-(nominal resistance, a run of the test at commit 9828248), 38 mV over the sizer's 2.085 V; with the sizer's 3
-sigma of 42 mV it leaves 35 mV under 2.2 V. At the hot corners the loop needs more VIN at 5 mA than the
-detector's threshold, so a supply start at 5 mA there is released in dropout and comes into regulation as VIN
-rises.
+85 C, high resistance), and of the rising threshold plus 3 sigma under 2.2 V of 61.8 mV (fs, -40 C, low resistance).
+ngspice's rising threshold at fs, -40 C on the 2 ms ramp of ``tests/test_detector.py`` is 2.123 V (nominal
+resistance, a run of the test at commit 9828248), 38 mV over the sizer's 2.085 V; with the sizer's 3 sigma of 42 mV
+it leaves 35 mV under 2.2 V. At the hot corners the loop needs more VIN at 5 mA than the detector's threshold, so a
+supply start at 5 mA there is released in dropout and comes into regulation as VIN rises.
 
 The release's third condition of the fifth rule, that the tap has passed Vref, is not built. Gated on the tap's
 comparison (tp), the release came late at every corner tried: at ss, -40 C, VIN 3.6 V, 0.1 mA and 100 pF, Vref
